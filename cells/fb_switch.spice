@@ -1,0 +1,53 @@
+* OLODAC feedback reset switch
+
+.subckt fb_switch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd vss
+
+* buffer fb_reset on dvdd
+xp_in1 reset_b fb_reset dvdd dvdd sg13_lv_pmos w=1u l=0.13u ; a few fF on the logic output
+xn_in1 reset_b fb_reset vss vss sg13_lv_nmos w=0.5u l=0.13u ; a few fF on the logic output
+xp_in2 reset_lv reset_b dvdd dvdd sg13_lv_pmos w=2u l=0.13u ; drives one shifter input
+xn_in2 reset_lv reset_b vss vss sg13_lv_nmos w=1u l=0.13u ; drives one shifter input
+
+* shift fb_reset up to avdd
+xn_up1 latch_b reset_lv vss vss sg13_hv_nmos w=6u l=0.45u ; wide, so 1.08 V on the gate at ss and -40 C wins
+xn_up2 latch reset_b vss vss sg13_hv_nmos w=6u l=0.45u ; wide, so 1.08 V on the gate at ss and -40 C wins
+xp_up1 latch_b latch avdd avdd sg13_hv_pmos w=0.5u l=1u ; long, weak against the pull-down
+xp_up2 latch latch_b avdd avdd sg13_hv_pmos w=0.5u l=1u ; long, weak against the pull-down
+
+* drive the closing phase
+xp_on1 on_b latch avdd avdd sg13_hv_pmos w=2u l=0.4u ; light load on the latch
+xn_on1 on_b latch vss vss sg13_hv_nmos w=1u l=0.45u ; light load on the latch
+xp_on2 close on_b avdd avdd sg13_hv_pmos w=8u l=0.4u ; drives about 0.2 pF of switch gates
+xn_on2 close on_b vss vss sg13_hv_nmos w=4u l=0.45u ; drives about 0.2 pF of switch gates
+
+* drive the opening phase
+xp_off1 off_b latch_b avdd avdd sg13_hv_pmos w=2u l=0.4u ; light load on the latch
+xn_off1 off_b latch_b vss vss sg13_hv_nmos w=1u l=0.45u ; light load on the latch
+xp_off2 close_b off_b avdd avdd sg13_hv_pmos w=8u l=0.4u ; drives about 0.2 pF of switch gates
+xn_off2 close_b off_b vss vss sg13_hv_nmos w=4u l=0.45u ; drives about 0.2 pF of switch gates
+
+* P side T-switch
+* The PMOS on the summing node has its well on the middle node. With the well on
+* avdd its junctions leak about 90 pA into the summing node at 125 C.
+xn_p1 sum_p close mid_p vss sg13_hv_nmos w=8u l=0.45u ; half of the NMOS width, to limit charge on the summing node
+xp_p1 sum_p close_b mid_p mid_p sg13_hv_pmos w=16u l=0.4u ng=2 ; carries the top of the range at ss and -40 C
+xn_p2 mid_p close outn vss sg13_hv_nmos w=12u l=0.45u ng=2 ; wider, its charge goes to outn and vcm
+xp_p2 mid_p close_b outn avdd sg13_hv_pmos w=24u l=0.4u ng=4 ; wider, keeps the whole switch under 1 kOhm
+xn_p3 mid_p close_b vcm vss sg13_hv_nmos w=1u l=0.45u ; small, only holds the middle node
+xp_p3 mid_p close vcm avdd sg13_hv_pmos w=1u l=0.4u ; small, only holds the middle node
+
+* N side T-switch
+xn_n1 sum_n close mid_n vss sg13_hv_nmos w=8u l=0.45u ; same as the P side
+xp_n1 sum_n close_b mid_n mid_n sg13_hv_pmos w=16u l=0.4u ng=2 ; same as the P side
+xn_n2 mid_n close outp vss sg13_hv_nmos w=12u l=0.45u ng=2 ; same as the P side
+xp_n2 mid_n close_b outp avdd sg13_hv_pmos w=24u l=0.4u ng=4 ; same as the P side
+xn_n3 mid_n close_b vcm vss sg13_hv_nmos w=1u l=0.45u ; same as the P side
+xp_n3 mid_n close vcm avdd sg13_hv_pmos w=1u l=0.4u ; same as the P side
+
+* shift bias_ok down to dvdd
+xp_down ready_b bias_ok dvdd dvdd sg13_hv_pmos w=2u l=0.4u ; hv because its gate sees avdd
+xn_down ready_b bias_ok vss vss sg13_hv_nmos w=1u l=0.45u ; hv because its gate sees avdd
+xp_ready ready ready_b dvdd dvdd sg13_lv_pmos w=1u l=0.13u ; drives one logic input
+xn_ready ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives one logic input
+
+.ends fb_switch

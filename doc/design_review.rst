@@ -1,0 +1,95 @@
+Design review
+=============
+
+The architecture plan was reviewed before any design work. The reviewers had
+the requirements and the plan only, worked concrete cases through by hand,
+and reported each fault with its failing case. The plan was changed as the
+table says. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Code 1023 held, refresh slot at ss_cold. A 100 ns reset leaves 2 to
+       12 LSB stored on Cf, and the output jumps by up to 4 LSB at the next
+       refresh after a setpoint change.
+     - high
+     - 20 MHz clock with both edges used. The switches stay closed for
+       175 ns of the 200 ns slot. Stored error budgeted at 0.1 LSB.
+     - ``settle.refresh_ns`` against the output before the refresh, with a
+       different code held then than after the clean reset.
+       ``stability`` includes the reset configuration.
+   * - R2
+     - Bridge and thermometer carries. 1 fF of far-node coupling Cc moves
+       every bridge carry by 0.25 LSB, and 25 um of TopMetal1 beside the
+       summing node gives 1.25 fF.
+     - high
+     - Far units and bridge in one compact group, far net shielded, Cc
+       budgeted at 0.3 fF, bridge drawn as Cu + Cx/7 - Cc.
+     - ``carry.step_error_lsb`` at the bridge carries. The schematic carries
+       estimated Cx and Cc until the core is drawn and extracted.
+   * - R3
+     - Full-scale step at ss_cold with wcs caps. Each output slews at
+       I_tail/2 and must deliver about 5.4 pC after a 0.37 V kick. A 120 uA
+       tail takes 165 to 205 ns.
+     - high
+     - 100 uA per output at ss_cold (200 uA tail), folding sources at 1.2
+       times the tail, driver RC of 2 to 10 ns.
+     - ``settle.step_ns`` at ss_cold, ``power.total_mw`` at tt.
+   * - R4
+     - vcm = AVDD/2 gives 1.50 V at ss_cold and 1.80 V at ff_hot, and
+       passes half of the AVDD ripple to the common mode.
+     - medium
+     - vcm = 1.65 VREF from a kit-resistor ratio around a small amplifier.
+     - ``function.cm_v`` at codes 0, 512 and 1023 at every corner, held to
+       1.65 V +/- 50 mV.
+   * - R5
+     - rst_n rises 50 us into a 100 us AVDD ramp. The only reset for the
+       next 102.4 us runs with no OTA current.
+     - medium
+     - bias_ok from the bias cell, shifted to DVDD as ready. The sequencer
+       holds the switches closed until rst_n and ready are both high.
+     - ``startup.time_us``, whole circuit with rst_n released before the
+       ramp, at ramps of 1 us and 100 us.
+   * - R6
+     - A bias cell that never starts gives 0 LSB droop, a very high ripple
+       rejection and a settling time near 0 ns.
+     - medium
+     - Every deck checks supply current, output common mode and the held
+       output before it prints a figure.
+     - Alive check in every deck. The planted fault that disconnects the
+       start-up device is not built yet and is listed as open.
+   * - R7
+     - At codes near 0 and 1023 each output is 0.5 V from vcm, 0.86 V in a
+       full-scale step. A plain differential-difference pair is fully
+       steered beyond 0.28 V.
+     - medium
+     - Common-mode sense linear over +/-0.9 V per side.
+     - ``function.cm_v`` at codes 0, 512 and 1023, ``stability.cm_pm_deg``
+       at codes 0 and 1023.
+   * - R8
+     - All 127 carries at 1.2 us per code take about 46 minutes of CI.
+     - medium
+     - The 15 thermometer carries and two bridge-only carries on
+       transistors. Every code is left to the model.
+     - CPU time of each bench at typical, in ``benches/README.rst``.
+   * - R9
+     - A plain inverter inverts the transfer, and sum_p on inp with Cf to
+       outp latches the OTA.
+     - low
+     - DVDD pre-driver ahead of each driver, and Cf and the T-switch of the
+       P side from sum_p to outn.
+     - ``function.max_error_pct`` at typical against the ideal transfer
+       with its sign.
+   * - R10
+     - 526 active units do not fit the 484 positions inside a 24 x 24 ring.
+     - low
+     - 25 x 25 positions at a pitch of 6.56 um or more, about 165 um square.
+     - DRC of the drawn core, not built yet and listed as open. The
+       schematic already holds 526 active units and 99 dummies.

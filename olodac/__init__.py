@@ -1,0 +1,1 @@
+"""OLODAC measurement and model code."""
