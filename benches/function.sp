@@ -47,7 +47,7 @@ xcln outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(refresh) v(bias_ok) i(vavdd)
+save v(outp) v(outn) v(refresh) v(bias_ok) v(avdd) i(vavdd)
 tran 5n 15.2u
 wrdata function.dat v(outp) v(outn) v(refresh)
 
