@@ -12,18 +12,27 @@ all: netlists cosim
 
 include logic/Makefile.inc
 
-# Regenerate the array netlist
-netlists: cells/dac_core.spice
+SEQUENCES := function carry glitch power settle
+
+# Regenerate the array netlist and the code sequences
+netlists: cells/dac_core.spice $(SEQUENCES:%=benches/codes_%.inc)
+
+benches/codes_%.inc: scripts/gen_codes.py olodac/sequences.py
+	$(PYTHON) scripts/gen_codes.py $* $@
 
 cells/dac_core.spice: scripts/gen_dac_core.py
 	$(PYTHON) scripts/gen_dac_core.py $@
 
-# Compare the committed array netlist with a fresh one
+# Compare the committed generated files with fresh ones
 check-generated:
 	@mkdir -p build/generated
 	$(PYTHON) scripts/gen_dac_core.py build/generated/dac_core.spice
 	diff -u cells/dac_core.spice build/generated/dac_core.spice
-	@echo "check-generated: cells/dac_core.spice matches its generator"
+	@for name in $(SEQUENCES); do \
+	  $(PYTHON) scripts/gen_codes.py $$name build/generated/codes_$$name.inc || exit 1; \
+	  diff -u benches/codes_$$name.inc build/generated/codes_$$name.inc || exit 1; \
+	done
+	@echo "check-generated: the array netlist and code sequences match their generators"
 
 # Run the whole circuit with its logic at typical
 sim: cosim

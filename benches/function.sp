@@ -15,11 +15,11 @@ rvref vref_src vref_l 2
 lvref vref_l vref 2n
 
 * 20 MHz sine clock, as from a crystal oscillator, and reset release
-* rst_n is released 8 us in, once the output common mode has recovered from power-up.
+* rst_n is released 0.5 us in. The logic then holds the reset for its 7.5 us start-up hold.
 * A sine has no corners, so the clock adds no breakpoint at every edge.
 vclk clk_src 0 sin({0.5*dvdd} {0.5*dvdd} 20meg 0 0 -90)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 8000n 0 8001n {dvdd})
+vrst rst_src 0 pwl(0 0 500n 0 501n {dvdd})
 rrst rst_src rst_n 1k
 
 * logic

@@ -54,7 +54,9 @@ table says. No limit was eased.
        next 102.4 us runs with no OTA current.
      - medium
      - bias_ok from the bias cell, shifted to DVDD as ready. The sequencer
-       holds the switches closed until rst_n and ready are both high.
+       holds the switches closed until rst_n and ready are both high, and
+       then for a 7.5 us start-up hold while the output common mode
+       recovers from power-up.
      - ``startup.time_us``, whole circuit with rst_n released before the
        ramp, at ramps of 1 us and 100 us.
    * - R6
@@ -64,7 +66,10 @@ table says. No limit was eased.
      - Every deck checks supply current, output common mode and the held
        output before it prints a figure.
      - Alive check in every deck. The planted fault that disconnects the
-       start-up device is not built yet and is listed as open.
+       start-up device is not built as a sign-off fault yet and is listed
+       as open. One run of the startup bench at typical on a scratch copy
+       with the start-up device's drain disconnected printed no figure at
+       either ramp: bias_ok never rose and the logic never left reset.
    * - R7
      - At codes near 0 and 1023 each output is 0.5 V from vcm, 0.86 V in a
        full-scale step. A plain differential-difference pair is fully

@@ -27,8 +27,15 @@ module olodac_ctrl (
 
     localparam logic [20:0] RESET_PATTERN = decode(RESET_CODE);
 
+    // Clock cycles of the start-up hold, 7.5 us at 20 MHz. The output common
+    // mode recovers from power-up with a time constant of about 1.2 us, and a
+    // reset that ends before it has recovered stores a wrong charge on Cf.
+    localparam logic [7:0] WAKE_CYCLES = 8'd150;
+
     logic [1:0] reset_sync;
     logic [1:0] ready_sync;
+    logic       enable;
+    logic [7:0] wake;
     logic       run;
     logic [1:0] phase;
     logic [8:0] slot;
@@ -51,7 +58,18 @@ module olodac_ctrl (
         else
             ready_sync <= {ready_sync[0], ready};
 
-    assign run = reset_sync[1] & ready_sync[1];
+    assign enable = reset_sync[1] & ready_sync[1];
+
+    // Hold the reset configuration for WAKE_CYCLES after rst_n and ready are both high
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            wake <= 8'd0;
+        else if (!enable)
+            wake <= 8'd0;
+        else if (wake != WAKE_CYCLES)
+            wake <= wake + 8'd1;
+
+    assign run = enable & (wake == WAKE_CYCLES);
 
     // The first rising edge with run high starts slot 0, which is a refresh slot.
     assign slot_start = run && (phase == 2'd0);

@@ -238,3 +238,28 @@ def worst(values) -> tuple[float, int]:
         raise WaveformError("non-finite value")
     index = int(np.argmax(np.abs(array)))
     return float(abs(array[index])), index
+
+
+def window(t, v, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
+    """Return the part of a waveform from start to stop, with interpolated ends."""
+    t, v = _check_waveform(t, v)
+    if not start < stop:
+        raise WaveformError("stop must follow start")
+    _check_inside(t, start, stop)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return times, values
+
+
+def first_rise(t, v, level: float) -> float:
+    """Return the time at which v first rises through level."""
+    t, v = _check_waveform(t, v)
+    if v[0] >= level:
+        raise WaveformError(f"the waveform starts at {v[0]:.3g}, not below {level:.3g}")
+    above = np.nonzero(v >= level)[0]
+    if above.size == 0:
+        raise WaveformError(f"the waveform never reaches {level:.3g}")
+    k = above[0]
+    fraction = (level - v[k - 1]) / (v[k] - v[k - 1])
+    return float(t[k - 1] + fraction * (t[k] - t[k - 1]))

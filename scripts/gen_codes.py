@@ -4,44 +4,19 @@
 Writes benches/codes_NAME.inc: ten PWL sources that present a code
 sequence on the code inputs of the control logic. Slot 0 is the first
 refresh slot, which starts FIRST_SLOT_NS after the start of the run when
-rst_n is released at RELEASE_NS. Every code is changed halfway through
+rst_n is released at RELEASE_NS and the logic has held the reset for
+its start-up hold. Every code is changed halfway through
 the slot before the one that samples it, away from the sampling edge.
 """
 
 import argparse
 import sys
+from pathlib import Path
 
-SLOT_NS = 200.0
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from olodac.sequences import FIRST_SLOT_NS, SLOT_NS, changes_for, names  # noqa: E402
+
 EDGE_NS = 1.0
-RELEASE_NS = 8000.0
-FIRST_SLOT_NS = 8115.6
-
-
-def carries():
-    steps = [(64 * k - 1, 64 * k) for k in range(1, 16)] + [(519, 520), (7, 8)]
-    return [0, 1023] + [code for step in steps for code in step]
-
-
-# Sequences: (codes, slots each code is held, first slot that samples a code)
-SEQUENCES = {
-    "function": ([0, 1023, 512, 511, 256, 768, 63, 64, 960, 959, 128, 896, 341, 682, 1, 1022], 2, 0),
-    "carry": (carries(), 5, 0),
-    "glitch": ([511, 512, 513, 512, 511], 2, 0),
-    "power": ([0, 1023] * 12, 1, 0),
-}
-
-
-def settle_sequence():
-    """Steps near the start, then 1023 held through the refresh at slot 512."""
-    changes = [(0, 0), (3, 1023), (7, 0), (11, 1023)]
-    return changes
-
-
-def changes_for(name):
-    if name == "settle":
-        return settle_sequence()
-    codes, hold, first = SEQUENCES[name]
-    return [(first + index * hold, code) for index, code in enumerate(codes)]
 
 
 def bit_sources(changes, dvdd="dvdd"):
@@ -80,7 +55,7 @@ def write(name, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("name", choices=sorted(list(SEQUENCES) + ["settle"]))
+    parser.add_argument("name", choices=names())
     parser.add_argument("output")
     args = parser.parse_args()
     write(args.name, args.output)

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from olodac.measure import (WaveformError, glitch_area, read_wrdata, settle_time,
-                            step_error, value_at, worst)
+from olodac.measure import (WaveformError, first_rise, glitch_area, read_wrdata, settle_time,
+                            step_error, value_at, window, worst)
 
 CASES = Path(__file__).parent / "cases"
 LSB = 1.953e-3
@@ -212,3 +212,41 @@ def test_reader_raises_on_time_running_backwards(tmp_path):
     path.write_text("0 0\n2e-9 0.1\n1e-9 0.2\n")
     with pytest.raises(WaveformError, match="backwards"):
         read_wrdata(path)
+
+
+# Windows and edges
+
+def test_window_interpolates_its_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 10.0, 20.0, 30.0])
+    times, values = window(t, v, 0.5, 2.5)
+    assert list(times) == [0.5, 1.0, 2.0, 2.5]
+    assert list(values) == [5.0, 10.0, 20.0, 25.0]
+
+
+def test_window_rejects_a_span_outside_the_record():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(WaveformError):
+        window(t, t, 1.0, 3.0)
+    with pytest.raises(WaveformError):
+        window(t, t, 1.5, 1.0)
+
+
+def test_first_rise_interpolates_the_crossing():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.0, 1.0, 0.0, 1.0])
+    assert first_rise(t, v, 0.25) == pytest.approx(1.25)
+
+
+def test_first_rise_takes_the_rising_crossing():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.2, 1.0, 0.0])
+    assert first_rise(t, v, 0.5) == pytest.approx(1.375)
+
+
+def test_first_rise_rejects_a_start_above_the_level_and_no_rise():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(WaveformError):
+        first_rise(t, np.array([1.0, 0.0, 1.0]), 0.5)
+    with pytest.raises(WaveformError):
+        first_rise(t, np.array([0.0, 0.1, 0.2]), 0.5)

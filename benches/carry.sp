@@ -1,0 +1,114 @@
+OLODAC carry testbench
+.include $ROOT/cells/olodac.spice
+.include $ROOT/benches/ctrl.inc
+.include $ROOT/benches/codes_carry.inc
+
+* supplies through their source impedance, 100 mV peak-to-peak of 1 MHz ripple on AVDD
+* The ripple starts at 2 us, so the reads 1 us apart all fall at the same ripple phase.
+vavdd avdd_dc 0 pwl(0 0 100n {vdd})
+vripple avdd_src avdd_dc sin(0 0.05 1meg 2u)
+ravdd avdd_src avdd_l 0.5
+lavdd avdd_l avdd 1n
+vdvdd dvdd_src 0 pwl(0 0 50n {dvdd})
+rdvdd dvdd_src dvdd_l 1
+ldvdd dvdd_l dvdd 1n
+vvref vref_src 0 pwl(0 0 50n 1.0)
+rvref vref_src vref_l 2
+lvref vref_l vref 2n
+
+* 20 MHz sine clock, as from a crystal oscillator, and reset release
+* rst_n is released 0.5 us in. The logic then holds the reset for its 7.5 us start-up hold.
+* A sine has no corners, so the clock adds no breakpoint at every edge.
+vclk clk_src 0 sin({0.5*dvdd} {0.5*dvdd} 20meg 0 0 -90)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 500n 0 501n {dvdd})
+rrst rst_src rst_n 1k
+
+* logic
+xctrl clk rst_n ready code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 drive_p8 drive_p9 drive_p10
++ drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
++ drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
++ drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
++ fb_reset refresh 0 ctrl
+
+* whole circuit
+xdut
++ drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 drive_p8 drive_p9 drive_p10
++ drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
++ drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
++ drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
++ fb_reset ready bias_ok outp outn vref avdd dvdd 0 olodac
+
+* logic input on ready
+xcready ready 0 cap_cmim w=5u l=5u
+
+* next stage, 2 pF per side
+xclp outp 0 cap_cmim w=36.5u l=36.5u
+xcln outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(refresh) v(bias_ok) v(avdd) i(vavdd)
+tran 5n 44.4u
+
+let vd = v(outp) - v(outn)
+let cm = 0.5 * (v(outp) + v(outn))
+
+* Find the first refresh slot
+let t_refresh = 0
+meas tran t_refresh when v(refresh)=0.6 rise=1
+let slot0 = t_refresh - 0.5e-9
+let expected = 8115.6e-9
+let alive = 1
+if abs(slot0 - expected) > 20e-9
+  echo "carry: refresh slot at $&slot0 s, not at $&expected s"
+  let alive = 0
+end
+
+* Check that the circuit is alive, averaging over one ripple period
+let i_avdd = 0
+let bias_ok_v = 0
+let avdd_v = 0
+meas tran i_avdd avg i(vavdd) from=7.0u to=8.0u
+meas tran bias_ok_v find v(bias_ok) at=8.1u
+meas tran avdd_v find v(avdd) at=8.1u
+let i_avdd = -i_avdd
+if i_avdd < 0.45e-3
+  echo "carry: AVDD current $&i_avdd A is too low"
+  let alive = 0
+end
+if i_avdd > 1.5e-3
+  echo "carry: AVDD current $&i_avdd A is too high"
+  let alive = 0
+end
+if bias_ok_v < 0.5 * avdd_v
+  echo "carry: bias_ok is low"
+  let alive = 0
+end
+
+* Check the held code 1023 at the end of its hold and the common mode there
+let held = 100
+let common = 100
+let at_time = slot0 + 200e-9 * 11 - 10e-9
+meas tran held find vd at=$&at_time
+meas tran common find cm at=$&at_time
+if abs(held - 0.999023) > 0.04
+  echo "carry: code 1023 reads $&held V"
+  let alive = 0
+end
+if abs(common - 1.65) > 0.05
+  echo "carry: common mode $&common V"
+  let alive = 0
+end
+
+* Hand the waveform to the step measurement only when the circuit is alive
+echo "alive = $&alive"
+if alive > 0
+  wrdata carry.dat v(outp) v(outn) v(refresh)
+end
+.endc
+
+.end

@@ -1,0 +1,284 @@
+OLODAC stability testbench
+
+* supplies through their source impedance
+vavdd avdd_src 0 dc {vdd}
+ravdd avdd_src avdd_l 0.5
+lavdd avdd_l avdd 1n
+vdvdd dvdd_src 0 dc {dvdd}
+rdvdd dvdd_src dvdd_l 1
+ldvdd dvdd_l dvdd 1n
+vvref vref_src 0 dc 1.0
+rvref vref_src vref_l 2
+lvref vref_l vref 2n
+
+* reset line, set for each configuration
+vreset reset_src 0 dc 0
+xr_reset reset_src fb_reset 0 rppd w=0.5u l=1.75u
+
+* static drive lines, set for each configuration
+vdrive_p0 level_p0 0 dc 0
+vdrive_p1 level_p1 0 dc 0
+vdrive_p2 level_p2 0 dc 0
+vdrive_p3 level_p3 0 dc 0
+vdrive_p4 level_p4 0 dc 0
+vdrive_p5 level_p5 0 dc 0
+vdrive_p6 level_p6 0 dc 0
+vdrive_p7 level_p7 0 dc 0
+vdrive_p8 level_p8 0 dc 0
+vdrive_p9 level_p9 0 dc 0
+vdrive_p10 level_p10 0 dc 0
+vdrive_p11 level_p11 0 dc 0
+vdrive_p12 level_p12 0 dc 0
+vdrive_p13 level_p13 0 dc 0
+vdrive_p14 level_p14 0 dc 0
+vdrive_p15 level_p15 0 dc 0
+vdrive_p16 level_p16 0 dc 0
+vdrive_p17 level_p17 0 dc 0
+vdrive_p18 level_p18 0 dc 0
+vdrive_p19 level_p19 0 dc 0
+vdrive_p20 level_p20 0 dc 0
+vdrive_n0 level_n0 0 dc 0
+vdrive_n1 level_n1 0 dc 0
+vdrive_n2 level_n2 0 dc 0
+vdrive_n3 level_n3 0 dc 0
+vdrive_n4 level_n4 0 dc 0
+vdrive_n5 level_n5 0 dc 0
+vdrive_n6 level_n6 0 dc 0
+vdrive_n7 level_n7 0 dc 0
+vdrive_n8 level_n8 0 dc 0
+vdrive_n9 level_n9 0 dc 0
+vdrive_n10 level_n10 0 dc 0
+vdrive_n11 level_n11 0 dc 0
+vdrive_n12 level_n12 0 dc 0
+vdrive_n13 level_n13 0 dc 0
+vdrive_n14 level_n14 0 dc 0
+vdrive_n15 level_n15 0 dc 0
+vdrive_n16 level_n16 0 dc 0
+vdrive_n17 level_n17 0 dc 0
+vdrive_n18 level_n18 0 dc 0
+vdrive_n19 level_n19 0 dc 0
+vdrive_n20 level_n20 0 dc 0
+
+* logic driver resistance, about 1 kOhm
+xr_p0 level_p0 drive_p0 0 rppd w=0.5u l=1.75u
+xr_p1 level_p1 drive_p1 0 rppd w=0.5u l=1.75u
+xr_p2 level_p2 drive_p2 0 rppd w=0.5u l=1.75u
+xr_p3 level_p3 drive_p3 0 rppd w=0.5u l=1.75u
+xr_p4 level_p4 drive_p4 0 rppd w=0.5u l=1.75u
+xr_p5 level_p5 drive_p5 0 rppd w=0.5u l=1.75u
+xr_p6 level_p6 drive_p6 0 rppd w=0.5u l=1.75u
+xr_p7 level_p7 drive_p7 0 rppd w=0.5u l=1.75u
+xr_p8 level_p8 drive_p8 0 rppd w=0.5u l=1.75u
+xr_p9 level_p9 drive_p9 0 rppd w=0.5u l=1.75u
+xr_p10 level_p10 drive_p10 0 rppd w=0.5u l=1.75u
+xr_p11 level_p11 drive_p11 0 rppd w=0.5u l=1.75u
+xr_p12 level_p12 drive_p12 0 rppd w=0.5u l=1.75u
+xr_p13 level_p13 drive_p13 0 rppd w=0.5u l=1.75u
+xr_p14 level_p14 drive_p14 0 rppd w=0.5u l=1.75u
+xr_p15 level_p15 drive_p15 0 rppd w=0.5u l=1.75u
+xr_p16 level_p16 drive_p16 0 rppd w=0.5u l=1.75u
+xr_p17 level_p17 drive_p17 0 rppd w=0.5u l=1.75u
+xr_p18 level_p18 drive_p18 0 rppd w=0.5u l=1.75u
+xr_p19 level_p19 drive_p19 0 rppd w=0.5u l=1.75u
+xr_p20 level_p20 drive_p20 0 rppd w=0.5u l=1.75u
+xr_n0 level_n0 drive_n0 0 rppd w=0.5u l=1.75u
+xr_n1 level_n1 drive_n1 0 rppd w=0.5u l=1.75u
+xr_n2 level_n2 drive_n2 0 rppd w=0.5u l=1.75u
+xr_n3 level_n3 drive_n3 0 rppd w=0.5u l=1.75u
+xr_n4 level_n4 drive_n4 0 rppd w=0.5u l=1.75u
+xr_n5 level_n5 drive_n5 0 rppd w=0.5u l=1.75u
+xr_n6 level_n6 drive_n6 0 rppd w=0.5u l=1.75u
+xr_n7 level_n7 drive_n7 0 rppd w=0.5u l=1.75u
+xr_n8 level_n8 drive_n8 0 rppd w=0.5u l=1.75u
+xr_n9 level_n9 drive_n9 0 rppd w=0.5u l=1.75u
+xr_n10 level_n10 drive_n10 0 rppd w=0.5u l=1.75u
+xr_n11 level_n11 drive_n11 0 rppd w=0.5u l=1.75u
+xr_n12 level_n12 drive_n12 0 rppd w=0.5u l=1.75u
+xr_n13 level_n13 drive_n13 0 rppd w=0.5u l=1.75u
+xr_n14 level_n14 drive_n14 0 rppd w=0.5u l=1.75u
+xr_n15 level_n15 drive_n15 0 rppd w=0.5u l=1.75u
+xr_n16 level_n16 drive_n16 0 rppd w=0.5u l=1.75u
+xr_n17 level_n17 drive_n17 0 rppd w=0.5u l=1.75u
+xr_n18 level_n18 drive_n18 0 rppd w=0.5u l=1.75u
+xr_n19 level_n19 drive_n19 0 rppd w=0.5u l=1.75u
+xr_n20 level_n20 drive_n20 0 rppd w=0.5u l=1.75u
+
+* whole circuit, wired as the olodac cell but opened at the OTA inputs and at cmc
+xcore
++ drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 drive_p8 drive_p9 drive_p10
++ drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
++ drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
++ drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
++ sum_p sum_n outn outp vref dvdd 0 dac_core
+xota gate_p gate_n outp outn cmc_ota ib_ota avdd 0 ota
+xcmfb outp outn vcm cmc ib_cmfb avdd 0 cmfb
+xbias ib_ota ib_cmfb vcm bias_ok vref avdd 0 bias
+xswitch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd 0 fb_switch
+
+* differential loop break
+* Both sides of each break have finite impedance (the summing node and the OTA
+* gate, the CMFB output diode and the sink gates), so every loop is measured
+* twice, with a series voltage and with a shunt current, and the two runs are
+* combined after Tian in olodac/loop.py.
+vbreak_p gate_p sum_p dc 0 ac 0
+vbreak_n gate_n sum_n dc 0 ac 0 180
+iinject_p 0 sum_p dc 0 ac 0
+iinject_n 0 sum_n dc 0 ac 0 180
+
+* common-mode loop break
+vbreak_cm cmc_ota cmc dc 0 ac 0
+iinject_cm 0 cmc dc 0 ac 0
+
+* DC path of the held summing nodes
+* Each source sets one output against the summing node that its T-switch returns
+* to, so the operating point is that of a settled hold. At the lowest frequency
+* swept (100 Hz) 1 GH is 630 GOhm against about 240 MOhm of the 6.6 pF summing
+* node. At the loop crossings (9 to 62 MHz) it is above 5e16 Ohm against at most
+* 2.7 kOhm, so the inductors add nothing to the loops.
+vhold_p outn hold_p dc 0
+lhold_p hold_p sum_p 1G
+vhold_n outp hold_n dc 0
+lhold_n hold_n sum_n 1G
+
+* loads
+xcready ready 0 cap_cmim w=5u l=5u
+xclp outp 0 cap_cmim w=36.5u l=36.5u
+xcln outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let dvdd_level = @vdvdd[dc]
+let vref_level = @vvref[dc]
+
+* List the configurations
+compose case_code values 512 0 1023 512
+compose case_reset values 0 0 0 1
+let alive = 1
+let case_alive = 1
+let index = 0
+
+foreach case hold512 hold0 hold1023 reset
+  let code = case_code[index]
+  let reset_on = case_reset[index]
+  let index = index + 1
+
+  * Set the reset line and the arrays
+  * While fb_reset is high both arrays carry the reset pattern, that of code 512.
+  let level = reset_on * dvdd_level
+  alter vreset dc = $&level
+  let code_p = code
+  let code_n = 1023 - code
+  if reset_on gt 0
+    let code_p = 512
+    let code_n = 512
+  end
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let level = dvdd_level * (floor(code_p / 64) gt $bit)
+    alter vdrive_p$bit dc = $&level
+    let level = dvdd_level * (floor(code_n / 64) gt $bit)
+    alter vdrive_n$bit dc = $&level
+  end
+  foreach bit 15 16 17 18 19 20
+    let weight = 2^(20 - $bit)
+    let level = dvdd_level * (floor(code_p / weight) - 2 * floor(code_p / (2 * weight)))
+    alter vdrive_p$bit dc = $&level
+    let level = dvdd_level * (floor(code_n / weight) - 2 * floor(code_n / (2 * weight)))
+    alter vdrive_n$bit dc = $&level
+  end
+
+  * Set the held output
+  let ideal = vref_level * (code - 511.5) / 512
+  if reset_on gt 0
+    let ideal = 0
+  end
+  let offset_p = -ideal / 2
+  let offset_n = ideal / 2
+  alter vhold_p dc = $&offset_p
+  alter vhold_n dc = $&offset_n
+
+  * Check that the circuit is alive
+  op
+  let i_avdd = -i(vavdd)
+  let avdd_v = v(avdd)
+  let bias_ok_v = v(bias_ok)
+  let common = 0.5 * (v(outp) + v(outn))
+  let held = v(outp) - v(outn)
+  let summing = 0.5 * (v(sum_p) + v(sum_n))
+  let i_ma = 1e3 * i_avdd
+  echo "stability: $case code $&code, AVDD $&i_ma mA, bias_ok $&bias_ok_v V, output $&held V at $&common V, summing nodes at $&summing V"
+  let case_alive = 1
+  if i_avdd lt 0.45e-3 or i_avdd gt 1.5e-3
+    echo "stability: $case AVDD current $&i_avdd A is out of range"
+    let case_alive = 0
+  end
+  if bias_ok_v lt 0.5 * avdd_v
+    echo "stability: $case bias_ok is low"
+    let case_alive = 0
+  end
+  if abs(common - 1.65) gt 0.05
+    echo "stability: $case common mode $&common V"
+    let case_alive = 0
+  end
+  if abs(held - ideal) gt 0.04
+    echo "stability: $case output $&held V, ideal $&ideal V"
+    let case_alive = 0
+  end
+  destroy $curplot
+  if case_alive lt 1
+    let alive = 0
+  end
+
+  * Inject the differential voltage, then the differential current
+  * The port is v(gate_p) - v(gate_n) with half the difference of the break
+  * currents, so that their product is the power through the break. A dead
+  * configuration writes no file, and olodac.loop then prints no figure.
+  if case_alive gt 0
+    alter @vbreak_p[acmag] = 0.5
+    alter @vbreak_n[acmag] = 0.5
+    ac dec 40 100 10g
+    let voltage_run_v = v(gate_p) - v(gate_n)
+    let voltage_run_i = 0.5 * (i(vbreak_n) - i(vbreak_p))
+    set voltage_plot = $curplot
+    alter @vbreak_p[acmag] = 0
+    alter @vbreak_n[acmag] = 0
+    alter @iinject_p[acmag] = 1
+    alter @iinject_n[acmag] = 1
+    ac dec 40 100 10g
+    let current_run_v = v(gate_p) - v(gate_n)
+    let current_run_i = 0.5 * (i(vbreak_n) - i(vbreak_p))
+    let voltage_run_v = {$voltage_plot}.voltage_run_v
+    let voltage_run_i = {$voltage_plot}.voltage_run_i
+    wrdata dm_{$case}.dat voltage_run_v voltage_run_i current_run_v current_run_i
+    alter @iinject_p[acmag] = 0
+    alter @iinject_n[acmag] = 0
+    destroy $curplot
+    destroy $voltage_plot
+  end
+
+  * Inject the common-mode voltage, then the common-mode current
+  if case_alive gt 0
+    alter @vbreak_cm[acmag] = 1
+    ac dec 40 100 10g
+    let voltage_run_v = v(cmc_ota)
+    let voltage_run_i = -i(vbreak_cm)
+    set voltage_plot = $curplot
+    alter @vbreak_cm[acmag] = 0
+    alter @iinject_cm[acmag] = 1
+    ac dec 40 100 10g
+    let current_run_v = v(cmc_ota)
+    let current_run_i = -i(vbreak_cm)
+    let voltage_run_v = {$voltage_plot}.voltage_run_v
+    let voltage_run_i = {$voltage_plot}.voltage_run_i
+    wrdata cm_{$case}.dat voltage_run_v voltage_run_i current_run_v current_run_i
+    alter @iinject_cm[acmag] = 0
+    destroy $curplot
+    destroy $voltage_plot
+  end
+end
+
+echo "alive = $&alive"
+.endc
+
+.end

@@ -1,0 +1,190 @@
+"""Figures of the logic testbenches, from the waveforms that the decks write.
+
+Run as a post script in the run folder of a deck:
+
+    python3 -m olodac.benches carry|settle|glitch [folder]
+
+The folder defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from olodac.measure import (WaveformError, first_rise, glitch_area, read_wrdata,
+                            settle_time, step_error, value_at, window, worst)
+from olodac.sequences import SEQUENCES, REFRESH_SLOTS, SLOT_NS
+
+SLOT = SLOT_NS * 1e-9
+LSB = 1.0 / 512
+READ_MARGIN = 10e-9
+FINAL_WINDOW = 40e-9
+
+# The refresh output crosses half its swing 0.5 ns after the slot starts
+REFRESH_DELAY = 0.5e-9
+
+
+@dataclass
+class Record:
+    """Differential output and slot timing of one run."""
+
+    time: np.ndarray
+    differential: np.ndarray
+    slot0: float
+    lines: list[str] = field(default_factory=list)
+
+    def slot(self, number: float) -> float:
+        return self.slot0 + number * SLOT
+
+    def at(self, moment: float) -> float:
+        return value_at(self.time, self.differential, moment)
+
+
+def load(path: str | Path) -> Record:
+    """Read outp, outn and refresh from a deck's wrdata file."""
+    data = read_wrdata(path)
+    if len(data.names) != 3:
+        raise WaveformError(f"{path}: expected v(outp) v(outn) v(refresh), found {data.names}")
+    outp, outn, refresh = (data.column(k) for k in range(3))
+    swing = float(np.max(refresh))
+    if swing < 0.5:
+        raise WaveformError(f"{path}: refresh never rises above {swing:.3g} V")
+    slot0 = first_rise(data.time, refresh, 0.5 * swing) - REFRESH_DELAY
+    return Record(time=data.time, differential=outp - outn, slot0=slot0)
+
+
+def read_time(record: Record, sequence: str, index: int) -> float:
+    """Return the end of the hold of code number index, less a margin."""
+    _, hold, first = SEQUENCES[sequence]
+    return record.slot(first + hold * (index + 1) + 1) - READ_MARGIN
+
+
+def apply_time(record: Record, sequence: str, index: int) -> float:
+    """Return the slot start at which code number index reaches the arrays."""
+    _, hold, first = SEQUENCES[sequence]
+    return record.slot(first + hold * index + 1)
+
+
+def carry(record: Record) -> dict[str, float]:
+    """Step error of every carry step against the endpoint LSB."""
+    codes, _, _ = SEQUENCES["carry"]
+    if codes[:2] != [0, 1023]:
+        raise WaveformError("the carry sequence must start with the endpoints 0 and 1023")
+    low = record.at(read_time(record, "carry", 0))
+    high = record.at(read_time(record, "carry", 1))
+    lsb = (high - low) / 1023
+    if not 0.5 * LSB < lsb < 2 * LSB:
+        raise WaveformError(f"endpoint LSB of {lsb * 1e3:.4g} mV, the circuit does not follow its codes")
+    record.lines.append(f"carry: endpoint LSB {lsb * 1e3:.5f} mV")
+
+    errors = []
+    for index in range(2, len(codes), 2):
+        before_code, after_code = codes[index], codes[index + 1]
+        error = step_error(record.time, record.differential,
+                           apply_time(record, "carry", index + 1),
+                           read_time(record, "carry", index),
+                           read_time(record, "carry", index + 1),
+                           lsb, codes=after_code - before_code)
+        record.lines.append(f"carry: {before_code} to {after_code} step error {error:+.4f} LSB")
+        errors.append(error)
+    largest, where = worst(errors)
+    record.lines.append(f"carry: worst at {codes[2 + 2 * where]} to {codes[3 + 2 * where]}")
+    return {"step_error_lsb": largest}
+
+
+def settle(record: Record) -> dict[str, float]:
+    """Full-scale step settling, up and down, and the return from a refresh."""
+    tolerance = 0.5 * LSB
+    tail = 100e-9
+    figures = {}
+
+    # Full-scale steps applied at slots 4 (up) and 8 (down), held four slots each
+    times = []
+    for start, name in ((4, "up"), (8, "down")):
+        t, v = window(record.time, record.differential, record.slot(start), record.slot(start + 4) - 5e-9)
+        elapsed = settle_time(t, v, t[0], tolerance, tail)
+        record.lines.append(f"settle: full-scale step {name} settled in {elapsed * 1e9:.1f} ns")
+        times.append(elapsed)
+    figures["step_ns"] = max(times) * 1e9
+
+    # The return from the refresh at slot 512, against the output before it
+    before = record.at(record.slot(REFRESH_SLOTS) - READ_MARGIN)
+    restart = record.slot(REFRESH_SLOTS + 1)
+    t, v = window(record.time, record.differential, restart, restart + 5 * SLOT - 5e-9)
+    final = float(np.mean(v[t >= t[-1] - tail]))
+    record.lines.append(f"settle: before the refresh {before:.6f} V, "
+                        f"after it {final:.6f} V ({(final - before) / LSB:+.3f} LSB)")
+    try:
+        elapsed = settle_time(t, v, restart, tolerance, tail, target=before)
+    except WaveformError as error:
+        record.lines.append(f"settle: the output does not return to its value before the refresh: {error}")
+    else:
+        record.lines.append(f"settle: return from the refresh in {elapsed * 1e9:.1f} ns")
+        figures["refresh_ns"] = elapsed * 1e9
+    return figures
+
+
+def glitch(record: Record) -> dict[str, float]:
+    """Mid-scale glitch area less that of a one-LSB step, worst of up and down."""
+    codes, _, _ = SEQUENCES["glitch"]
+    if codes != [511, 512, 513, 512, 511]:
+        raise WaveformError(f"unexpected glitch sequence {codes}")
+
+    # Area and height of each step
+    areas, heights = [], []
+    for index in range(1, len(codes)):
+        start = apply_time(record, "glitch", index)
+        end = read_time(record, "glitch", index)
+        final = value_at(record.time, record.differential, end, FINAL_WINDOW)
+        before = value_at(record.time, record.differential, start - READ_MARGIN, FINAL_WINDOW)
+        areas.append(glitch_area(record.time, record.differential, start, end, final))
+        heights.append(final - before)
+        record.lines.append(f"glitch: {codes[index - 1]} to {codes[index]} height "
+                            f"{heights[-1] / LSB:+.3f} LSB, area {areas[-1] * 1e12:+.3f} pV*s")
+
+    # Net area of each mid-scale step against the one-bit step in its direction
+    net = []
+    for mid, reference, name in ((0, 1, "up"), (3, 2, "down")):
+        if abs(heights[reference]) < 0.25 * LSB:
+            raise WaveformError(f"the one-LSB step {name} is only {heights[reference] / LSB:.3f} LSB high")
+        scaled = areas[reference] * heights[mid] / heights[reference]
+        net.append(areas[mid] - scaled)
+        record.lines.append(f"glitch: mid-scale {name} net area {net[-1] * 1e12:+.3f} pV*s")
+    largest, _ = worst(net)
+    return {"area_pvs": largest * 1e12}
+
+
+MEASUREMENTS = {"carry": carry, "settle": settle, "glitch": glitch}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in MEASUREMENTS:
+        print(f"usage: python3 -m olodac.benches {'|'.join(MEASUREMENTS)} [folder]", file=sys.stderr)
+        return 2
+    name = argv[0]
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{name}.dat"
+    print(f"{name}: reading {path}")
+    try:
+        if not path.exists():
+            raise WaveformError(f"{path}: no waveform, so the deck found the circuit dead or did not finish")
+        record = load(path)
+        figures = MEASUREMENTS[name](record)
+    except WaveformError as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    for line in record.lines:
+        print(line)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,245 @@
+"""Tests of the carry, settle and glitch figures on synthetic records."""
+
+import math
+
+import numpy as np
+import pytest
+
+from olodac import benches
+from olodac.benches import LSB, SLOT, Record, carry, glitch, load, settle
+from olodac.measure import WaveformError
+from olodac.sequences import SEQUENCES, changes_for
+
+SLOT0 = 8115.6e-9
+STEP = 1e-9
+
+
+def ideal(code):
+    return (code - 511.5) / 512
+
+
+def response(changes, stop, tau=10e-9, start=0.0):
+    """Differential output of (apply time, value, tau) changes, each settling exponentially."""
+    t = np.arange(start, stop, STEP)
+    v = np.zeros_like(t)
+    level = 0.0
+    for moment, value, time_constant in changes:
+        age = np.clip(t - moment, 0.0, None)
+        v += (value - level) * (1.0 - np.exp(-age / (time_constant or tau)))
+        level = value
+    return t, v
+
+
+def sequence_changes(name, values, tau=10e-9):
+    """Apply every code of a sequence at its slot, with the value given for it."""
+    _, hold, first = SEQUENCES[name]
+    return [(SLOT0 + (first + hold * index + 1) * SLOT, value, tau) for index, value in enumerate(values)]
+
+
+def carry_record(offsets=None):
+    codes, hold, _ = SEQUENCES["carry"]
+    offsets = offsets or {}
+    values = [ideal(code) + offsets.get(index, 0.0) * LSB for index, code in enumerate(codes)]
+    stop = SLOT0 + (hold * len(codes) + 2) * SLOT
+    t, v = response(sequence_changes("carry", values), stop, start=SLOT0 - 100e-9)
+    return Record(time=t, differential=v, slot0=SLOT0)
+
+
+def index_of(code):
+    return SEQUENCES["carry"][0].index(code)
+
+
+# Carry
+
+def test_carry_of_an_ideal_transfer_is_zero():
+    assert carry(carry_record())["step_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_carry_reports_a_known_error():
+    figures = carry(carry_record({index_of(512): 0.3}))
+    assert figures["step_error_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_carry_catches_a_doubled_step():
+    figures = carry(carry_record({index_of(64): 1.0}))
+    assert figures["step_error_lsb"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_carry_catches_an_inverted_step():
+    figures = carry(carry_record({index_of(8): -2.0}))
+    assert figures["step_error_lsb"] == pytest.approx(2.0, abs=2e-3)
+
+
+def test_carry_picks_the_worst_in_both_orders():
+    first = carry(carry_record({index_of(64): 0.2, index_of(960): -0.4}))
+    second = carry(carry_record({index_of(64): -0.4, index_of(960): 0.2}))
+    assert first["step_error_lsb"] == pytest.approx(0.4, abs=2e-3)
+    assert second["step_error_lsb"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_carry_uses_the_endpoint_lsb():
+    # A gain error of 1 % scales every step alike, so the endpoint LSB hides it
+    codes, _, _ = SEQUENCES["carry"]
+    record = carry_record({index: 0.01 * (code - 511.5) for index, code in enumerate(codes)})
+    assert carry(record)["step_error_lsb"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_carry_rejects_a_dead_output():
+    record = carry_record()
+    record.differential = np.zeros_like(record.differential)
+    with pytest.raises(WaveformError):
+        carry(record)
+
+
+def test_carry_rejects_a_truncated_record():
+    record = carry_record()
+    keep = record.time < record.time[-1] - 2e-6
+    record.time, record.differential = record.time[keep], record.differential[keep]
+    with pytest.raises(WaveformError):
+        carry(record)
+
+
+# Settle
+
+def settle_record(tau_up=15e-9, tau_down=15e-9, refresh_offset=0.0, tau_refresh=10e-9):
+    slots = dict(changes_for("settle"))
+    assert slots == {0: 0, 3: 1023, 7: 0, 11: 1023}
+    changes = [
+        (SLOT0 + 1 * SLOT, ideal(0), 10e-9),
+        (SLOT0 + 4 * SLOT, ideal(1023), tau_up),
+        (SLOT0 + 8 * SLOT, ideal(0), tau_down),
+        (SLOT0 + 12 * SLOT, ideal(1023), tau_up),
+        (SLOT0 + 512 * SLOT, 0.0, 20e-9),
+        (SLOT0 + 513 * SLOT, ideal(1023) + refresh_offset * LSB, tau_refresh),
+    ]
+    t, v = response(changes, SLOT0 + 518.5 * SLOT, start=SLOT0 - 100e-9)
+    return Record(time=t, differential=v, slot0=SLOT0)
+
+
+def test_settle_of_an_exponential():
+    expected = 15e-9 * math.log(2 * ideal(1023) / (0.5 * LSB)) * 1e9
+    figures = settle(settle_record())
+    assert figures["step_ns"] == pytest.approx(expected, abs=1.0)
+
+
+def test_settle_picks_the_slower_step_in_both_orders():
+    expected = 20e-9 * math.log(2 * ideal(1023) / (0.5 * LSB)) * 1e9
+    assert settle(settle_record(tau_up=20e-9))["step_ns"] == pytest.approx(expected, abs=1.0)
+    assert settle(settle_record(tau_down=20e-9))["step_ns"] == pytest.approx(expected, abs=1.0)
+
+
+def test_settle_of_the_refresh_against_the_value_before_it():
+    # Rising from 0 V towards 0.2 LSB above the old value, it enters the band 0.7 LSB below that
+    expected = 10e-9 * math.log(ideal(1023) / (0.7 * LSB)) * 1e9
+    figures = settle(settle_record(refresh_offset=0.2))
+    assert figures["refresh_ns"] == pytest.approx(expected, abs=1.0)
+
+
+def test_settle_gives_no_refresh_figure_when_the_value_moved():
+    figures = settle(settle_record(refresh_offset=0.8))
+    assert "refresh_ns" not in figures
+    assert "step_ns" in figures
+
+
+# Glitch
+
+def glitch_record(pulses=(), heights=None):
+    codes, _, _ = SEQUENCES["glitch"]
+    values = [ideal(code) for code in codes] if heights is None else heights
+    stop = SLOT0 + (2 * len(codes) + 2) * SLOT
+    t, v = response(sequence_changes("glitch", values), stop, start=SLOT0 - 100e-9)
+
+    # Add a pulse of given area 5 ns after the start of a step
+    for index, area in pulses:
+        centre = SLOT0 + (2 * index + 1) * SLOT + 5e-9
+        width = 2e-9
+        v += area / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((t - centre) / width) ** 2)
+    return Record(time=t, differential=v, slot0=SLOT0)
+
+
+def test_glitch_of_clean_steps_is_zero():
+    assert glitch(glitch_record())["area_pvs"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_glitch_reports_a_known_area():
+    assert glitch(glitch_record(pulses=[(1, 5e-12)]))["area_pvs"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_glitch_doubles_with_the_pulse():
+    assert glitch(glitch_record(pulses=[(1, 10e-12)]))["area_pvs"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_glitch_picks_the_worst_of_up_and_down_in_both_orders():
+    assert glitch(glitch_record(pulses=[(1, 3e-12), (4, -7e-12)]))["area_pvs"] == pytest.approx(7.0, rel=0.02)
+    assert glitch(glitch_record(pulses=[(1, -7e-12), (4, 3e-12)]))["area_pvs"] == pytest.approx(7.0, rel=0.02)
+
+
+def test_glitch_scales_the_reference_to_the_mid_scale_height():
+    # A mid-scale step 1.5 LSB high settles with 1.5 times the area of the one-LSB step
+    values = [ideal(511), ideal(511) + 1.5 * LSB, ideal(511) + 2.5 * LSB, ideal(511) + 1.5 * LSB, ideal(511)]
+    assert glitch(glitch_record(heights=values))["area_pvs"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_glitch_rejects_a_missing_reference_step():
+    values = [ideal(511), ideal(512), ideal(512), ideal(512), ideal(511)]
+    with pytest.raises(WaveformError):
+        glitch(glitch_record(heights=values))
+
+
+# Files
+
+def write_record(path, record, refresh):
+    outp = 1.65 + 0.5 * record.differential
+    outn = 1.65 - 0.5 * record.differential
+    rows = np.column_stack([record.time, outp, outn, refresh])
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) v(refresh)\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+
+
+def refresh_of(record):
+    rise = SLOT0 + benches.REFRESH_DELAY
+    return np.where((record.time >= rise) & (record.time < rise + 175e-9), 1.2, 0.0)
+
+
+def test_load_finds_the_first_slot(tmp_path):
+    record = glitch_record()
+    path = tmp_path / "glitch.dat"
+    write_record(path, record, refresh_of(record))
+    loaded = load(path)
+    assert loaded.slot0 == pytest.approx(SLOT0, abs=STEP)
+    assert glitch(loaded)["area_pvs"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_load_rejects_a_refresh_that_never_rises(tmp_path):
+    record = glitch_record()
+    path = tmp_path / "glitch.dat"
+    write_record(path, record, np.zeros_like(record.time))
+    with pytest.raises(WaveformError):
+        load(path)
+
+
+def test_load_rejects_missing_columns(tmp_path):
+    path = tmp_path / "glitch.dat"
+    path.write_text("time v(outp)\n0 1.6\n1e-9 1.6\n2e-9 1.6\n")
+    with pytest.raises(WaveformError):
+        load(path)
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert benches.main(["carry", str(tmp_path)]) == 1
+    assert "no waveform" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "settle.dat").write_text("time v(outp) v(outn) v(refresh)\n0 1 2 x\n")
+    assert benches.main(["settle", str(tmp_path)]) == 1
+
+
+def test_main_prints_the_figure(tmp_path, capsys):
+    record = glitch_record(pulses=[(1, 5e-12)])
+    write_record(tmp_path / "glitch.dat", record, refresh_of(record))
+    assert benches.main(["glitch", str(tmp_path)]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("area_pvs = ")]
+    assert len(lines) == 1
+    assert float(lines[0].split("=")[1]) == pytest.approx(5.0, rel=0.02)
