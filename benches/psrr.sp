@@ -1,6 +1,7 @@
 OLODAC ripple rejection testbench
 .include $ROOT/cells/olodac.spice
 .include $ROOT/benches/static_code.inc
+.include $ROOT/benches/held.inc
 
 * Set the refresh and ripple timing
 * The code follows the reset at the next slot start, as from the logic. The
@@ -11,48 +12,13 @@ OLODAC ripple rejection testbench
 .param t_ripple=9.5u
 .param t_stop={t_ripple+8u}
 
-* Hold the whole circuit at one code with 100 mV peak-to-peak of 1 MHz on AVDD
-.subckt held outp outn bias_ok avdd code=512
-* Ramp the supplies through their source impedance
-vavdd avdd_ramp 0 pwl(0 0 100n {vdd})
-vripple avdd_src avdd_ramp sin(0 50m 1meg {t_ripple})
-ravdd avdd_src avdd_l 0.5
-lavdd avdd_l avdd 1n
-vdvdd dvdd_src 0 pwl(0 0 50n {dvdd})
-rdvdd dvdd_src dvdd_l 1
-ldvdd dvdd_l dvdd 1n
-vvref vref_src 0 pwl(0 0 50n 1.0)
-rvref vref_src vref_l 2
-lvref vref_l vref 2n
-
-* Release fb_reset, then apply the code
-vreset reset_src 0 pwl(0 0 50n {dvdd} {t_open} {dvdd} {t_open+1n} 0)
-rreset reset_src fb_reset 1k
-
-xcode
-+ drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 drive_p8 drive_p9 drive_p10
-+ drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
-+ drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
-+ drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
-+ 0 static_code code={code} apply={t_apply}
-
-xdut
-+ drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 drive_p8 drive_p9 drive_p10
-+ drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
-+ drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
-+ drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
-+ fb_reset ready bias_ok outp outn vref avdd dvdd 0 olodac
-
-* Load ready and the outputs
-xcready ready 0 cap_cmim w=5u l=5u
-xclp outp 0 cap_cmim w=36.5u l=36.5u
-xcln outn 0 cap_cmim w=36.5u l=36.5u
-.ends held
+* 100 mV peak-to-peak of 1 MHz under the AVDD of every circuit
+vripple ripple 0 sin(0 50m 1meg {t_ripple})
 
 * Hold codes 0, 512 and 1023
-xzero outp_zero outn_zero bias_ok_zero avdd_zero held code=0
-xmid outp_mid outn_mid bias_ok_mid avdd_mid held code=512
-xfull outp_full outn_full bias_ok_full avdd_full held code=1023
+xzero outp_zero outn_zero bias_ok_zero avdd_zero ripple held code=0
+xmid outp_mid outn_mid bias_ok_mid avdd_mid ripple held code=512
+xfull outp_full outn_full bias_ok_full avdd_full ripple held code=1023
 
 .control
 set num_threads=1

@@ -77,6 +77,10 @@ save v(outp) v(outn) v(bias_ok) v(ready) v(fb_reset) v(refresh) v(avdd) v(dvdd)
 let ramp_end = (1 + ramp_us) * 1e-6
 let stop_time = ramp_end + 30e-6
 tran 10n $&stop_time
+
+* Keep the waveforms in the run folder for diagnosis
+set wr_singlescale
+set wr_vecnames
 wrdata startup.dat v(outp) v(outn) v(bias_ok) v(ready) v(fb_reset) v(refresh) v(avdd)
 
 let ramp_end = (1 + ramp_us) * 1e-6

@@ -229,13 +229,19 @@ def glitch_area(t, v, t_step: float, t_end: float, v_final: float) -> float:
     return _integral(t, v - v_final, t_step, t_end)
 
 
-def worst(values) -> tuple[float, int]:
-    """Return the largest magnitude among values and its index (first on a tie)."""
+def finite_values(values) -> np.ndarray:
+    """Return values as a flat array, or raise WaveformError if empty or not finite."""
     array = np.asarray(values, dtype=float).ravel()
     if array.size == 0:
         raise WaveformError("no values")
     if not np.all(np.isfinite(array)):
         raise WaveformError("non-finite value")
+    return array
+
+
+def worst(values) -> tuple[float, int]:
+    """Return the largest magnitude among values and its index (first on a tie)."""
+    array = finite_values(values)
     index = int(np.argmax(np.abs(array)))
     return float(abs(array[index])), index
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from olodac.measure import WaveformError, _check_inside, _check_waveform, read_wrdata
+from olodac.measure import WaveformError, _check_inside, _check_waveform, finite_values, read_wrdata
 
 POINTS_PER_PERIOD = 64
 PERIOD_TOLERANCE = 1e-6
@@ -86,11 +86,7 @@ def rejection_db(ripple: float, output: float) -> float:
 
 def worst_rejection(values) -> tuple[float, int]:
     """Return the lowest rejection and its index (first on a tie)."""
-    array = np.asarray(values, dtype=float).ravel()
-    if array.size == 0:
-        raise WaveformError("no values")
-    if not np.all(np.isfinite(array)):
-        raise WaveformError("non-finite value")
+    array = finite_values(values)
     index = int(np.argmin(array))
     return float(array[index]), index
 
