@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each note gives a failure met during design, its cause and its fix.
+Each note gives a failure met during design, its cause and its fix. Every
+figure is from the schematic. Where a note names no run, the figure comes from
+a block simulation in plain ngspice made during design, whose deck is not kept.
 
 OTA bias mirrors
 ----------------
@@ -75,24 +77,26 @@ common-mode loop of the OTA and CMFB alone, where the two-injection method
 after Tian reads 41.3 deg: the injection point is not a low-impedance to
 high-impedance break. The stability bench injects twice at the same break and
 combines the runs. On the whole circuit, with Cf and the arrays as load, the
-common-mode margin is 57 deg at typical.
+common-mode margin is 57 deg at typical
+(``signoff sim signoff/olodac.toml stability --corner tt``).
 
 Noise analysis with no AC source
 --------------------------------
-ngspice's .noise refused to run with the reference source as its input
-because that source had no AC value. The noise bench gives it ``ac 0``.
+ngspice's .noise stopped with no convergence when its input, the reference
+source, had no AC value. The noise bench gives it ``ac 0``.
 
 First reset before the common mode recovered
 --------------------------------------------
-With rst_n released before a 1 us AVDD ramp, bias_ok and ready rose as the
-ramp ended, and the first refresh opened the reset switches 0.29 us later. The
-outputs and summing nodes were still at 3.08 V, because the common-mode loop
-recovers from power-up with a time constant of about 1.2 us. Once the middle
-nodes of the T-switches returned to vcm, the summing-node transmission gates'
-drain-to-well junctions conducted, charge was lost from the summing nodes, and
-code 768 read 0.038 V instead of 0.501 V until the next refresh 102.4 us
-later. The logic now holds the reset configuration for 150 clock cycles
-(7.5 us) after rst_n and ready are both high, a start-up hold, before the
-first refresh slot. The benches that ran the logic released rst_n 8 us in to
-avoid this; they now release it at 0.5 us and the hold puts the first slot at
-the same time as before.
+In ``signoff sim signoff/olodac.toml startup --corner tt`` with a 1 us AVDD
+ramp and rst_n released before it, bias_ok and ready rose as the ramp ended,
+and the first refresh opened the reset switches 0.29 us later. The outputs and
+summing nodes were still at 3.08 V, because the common-mode loop recovers from
+power-up with a time constant of about 1.2 us. Once the middle nodes of the
+T-switches returned to vcm, the summing-node transmission gates' drain-to-well
+junctions conducted, charge was lost from the summing nodes, and code 768 read
+0.038 V instead of 0.501 V until the next refresh 102.4 us later. The logic
+now holds the reset configuration for 150 clock cycles (7.5 us) after rst_n
+and ready are both high, a start-up hold, before the first refresh slot. The
+benches that ran the logic released rst_n 8 us in to avoid this; they now
+release it at 0.5 us and the hold puts the first slot at the same time as
+before. The same run then gave 7.83 us.
