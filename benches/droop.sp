@@ -47,8 +47,8 @@ shold_n mid_n vcm reset 0 opened
 .ends ideal_held
 
 * Hold codes 0 and 1023
-xzero outp_zero outn_zero bias_ok_zero avdd_zero 0 held code=0
-xfull outp_full outn_full bias_ok_full avdd_full 0 held code=1023
+xzero outp_zero outn_zero bias_ok_zero avdd_zero held code=0
+xfull outp_full outn_full bias_ok_full avdd_full held code=1023
 xideal_zero outp_ideal_zero outn_ideal_zero ideal_held code=0
 xideal_full outp_ideal_full outn_ideal_full ideal_held code=1023
 

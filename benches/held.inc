@@ -1,11 +1,12 @@
 * whole circuit held at one code
 
 * The deck sets t_open, when fb_reset falls, and t_apply, when the code
-* replaces the reset pattern. AVDD ramps on top of the ripple node, which the
-* deck ties to 0 or to its ripple source.
-.subckt held outp outn bias_ok avdd ripple code=512
+* replaces the reset pattern. ripple is the peak of the 1 MHz sine on AVDD from
+* ripple_start.
+.subckt held outp outn bias_ok avdd code=512 ripple=0 ripple_start=0
 * Ramp the supplies through their source impedance
-vavdd avdd_src ripple pwl(0 0 100n {vdd})
+vavdd avdd_ramp 0 pwl(0 0 100n {vdd})
+vripple avdd_src avdd_ramp sin(0 {ripple} 1meg {ripple_start})
 ravdd avdd_src avdd_l 0.5
 lavdd avdd_l avdd 1n
 vdvdd dvdd_src 0 pwl(0 0 50n {dvdd})

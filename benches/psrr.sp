@@ -12,13 +12,10 @@ OLODAC ripple rejection testbench
 .param t_ripple=9.5u
 .param t_stop={t_ripple+8u}
 
-* 100 mV peak-to-peak of 1 MHz under the AVDD of every circuit
-vripple ripple 0 sin(0 50m 1meg {t_ripple})
-
-* Hold codes 0, 512 and 1023
-xzero outp_zero outn_zero bias_ok_zero avdd_zero ripple held code=0
-xmid outp_mid outn_mid bias_ok_mid avdd_mid ripple held code=512
-xfull outp_full outn_full bias_ok_full avdd_full ripple held code=1023
+* Hold codes 0, 512 and 1023 with 100 mV peak-to-peak of 1 MHz on AVDD
+xzero outp_zero outn_zero bias_ok_zero avdd_zero held code=0 ripple=50m ripple_start={t_ripple}
+xmid outp_mid outn_mid bias_ok_mid avdd_mid held code=512 ripple=50m ripple_start={t_ripple}
+xfull outp_full outn_full bias_ok_full avdd_full held code=1023 ripple=50m ripple_start={t_ripple}
 
 .control
 set num_threads=1

@@ -100,3 +100,15 @@ and ready are both high, a start-up hold, before the first refresh slot. The
 benches that ran the logic released rst_n 8 us in to avoid this; they now
 release it at 0.5 us and the hold puts the first slot at the same time as
 before. The same run then gave 7.83 us.
+
+Time step at power-up in the ripple testbench
+---------------------------------------------
+With the 1 MHz ripple source moved from each circuit's AVDD into one source
+under all three, ``signoff run`` in CI stopped the psrr run at ss_cold,
+mismatch sample 7, with "timestep too small" at 0.37 us, at the output of the
+bias cell's first detector inverter. The detector node rises slowly through
+that minimum inverter after power-up. The same netlist with the ripple source
+back in series with each circuit's AVDD ramp ran to the end, as it had in two
+earlier whole runs, and the bench keeps that form. Only the order of the
+source elements differed, so the failure lies in the time-step control, not in
+the circuit.
