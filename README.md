@@ -29,7 +29,7 @@ Every figure below comes from one `signoff run signoff/olodac.toml` of the commi
 | carry_step_error | carry.step_error_lsb | 0.125 LSB | 0.129 LSB | 0.141 LSB | at most 0.5 LSB |
 | settle_step | settle.step_ns | 58.5 ns | 80.5 ns | 39.6 ns | at most 200 ns |
 | settle_refresh | settle.refresh_ns | 39.7 ns | 52.3 ns | 25.1 ns | at most 200 ns |
-| droop (125 C) | droop.droop_lsb | 0.0003 LSB | 0.0005 LSB | 0.0028 LSB | at most 0.25 LSB |
+| droop (125 C) | droop.droop_lsb | 0.0003 LSB | 0.0004 LSB | 0.0029 LSB | at most 0.25 LSB |
 | ripple_rejection | psrr.rejection_db | 59.2 dB | 58.9 dB | 59.3 dB | at least 50 dB |
 | glitch | glitch.area_pvs | 8.9 pV s | 13.5 pV s | 5.6 pV s | at most 20 pV s |
 | power | power.total_mw | 3.09 mW | | | at most 4 mW |
