@@ -1,12 +1,13 @@
 # OLODAC build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists check-generated cosim sim pytest test signoff clean
+.PHONY: all netlists check-generated cosim sim pytest test signoff layout clean
 
 all: netlists cosim
 
@@ -22,6 +23,12 @@ benches/codes_%.inc: scripts/gen_codes.py olodac/sequences.py
 
 cells/dac_core.spice: scripts/gen_dac_core.py
 	$(PYTHON) scripts/gen_dac_core.py $@
+
+# Draw dac_core with the kit's PCells
+layout: build/gds/dac_core.gds
+
+build/gds/dac_core.gds: layout/dac_core.py scripts/gen_dac_core.py
+	$(PYTHON_EXE) layout/dac_core.py
 
 # Compare the committed generated files with fresh ones
 check-generated:
@@ -42,7 +49,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration in signoff/
-signoff: cosim
+signoff: cosim layout
 	@for config in $(RUNS); do \
 	  echo "signoff: $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

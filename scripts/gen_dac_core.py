@@ -31,7 +31,12 @@ CF_WIRE_FF = 200.0
 PLATE_WIRE_FF_PER_UNIT = 2.0
 
 # Bridge drawn as Cu + Cx/7 - Cc, with Cu = 24.64 fF at 4u x 4u
-BRIDGE_SIZE = "w=4.045u l=4.045u"
+BRIDGE_SIDE_UM = 4.045
+BRIDGE_SIZE = f"w={BRIDGE_SIDE_UM:g}u l={BRIDGE_SIDE_UM:g}u"
+
+
+def bridge_side_um():
+    return BRIDGE_SIDE_UM
 
 
 def side_lines(side):
