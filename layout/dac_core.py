@@ -42,29 +42,28 @@ layer_index = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
 pcells = {}
 
 
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer_index[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(name, x1, y1, x2, y2, cell=None):
+    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    (cell or top).shapes(layer_index[name]).insert(shape)
 
 
-def via(name, x, y, size, lower, upper, enclosure):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def via(name, x, y, size, lower, upper, enclosure, cell=None):
+    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
     grow = size / 2 + enclosure
-    if lower:
-        box(lower, x - grow, y - grow, x + grow, y + grow)
-    if upper:
-        box(upper, x - grow, y - grow, x + grow, y + grow)
+    for metal in (lower, upper):
+        box(metal, x - grow, y - grow, x + grow, y + grow, cell)
 
 
-def via1(x, y):
-    via("v1", x, y, 0.19, "m1", "m2", 0.1)
+def via1(x, y, cell=None):
+    via("v1", x, y, 0.19, "m1", "m2", 0.1, cell)
 
 
-def via2(x, y):
-    via("v2", x, y, 0.19, "m2", "m3", 0.1)
+def via2(x, y, cell=None):
+    via("v2", x, y, 0.19, "m2", "m3", 0.1, cell)
 
 
-def via3(x, y):
-    via("v3", x, y, 0.19, "m3", "m4", 0.1)
+def via3(x, y, cell=None):
+    via("v3", x, y, 0.19, "m3", "m4", 0.1, cell)
 
 
 def label(name, metal, x1, y1, x2, y2):
@@ -74,12 +73,13 @@ def label(name, metal, x1, y1, x2, y2):
     top.shapes(pin).insert(db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
 
-def place(kind, params, x, y, rotation=0):
+def place(kind, params, x, y, rotation=0, cell=None):
     # Create each PCell variant once, one at a time
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(db.DCellInstArray(pcells[key].cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+    trans = db.DCplxTrans(1, rotation, False, x, y)
+    (cell or top).insert(db.DCellInstArray(pcells[key].cell_index(), trans))
 
 
 def far(side):
@@ -302,6 +302,152 @@ def trunk_x(net):
     return (N - 1) * PX + UNIT + 9.0 + index * TRUNK_PITCH
 
 
+# Driver line: pre-driver on DVDD, driver on VREF, rhigh to the bottom plates
+FINGER = 0.51
+DRIVER_X = 7.0
+RHIGH_X = 33.4
+SPINES = {"dvdd": 1.0, "vss": 3.0, "vref": DRIVER_X + 2.0}
+
+
+def inverter(cell, x0, units, supply):
+    width = 0.3 + FINGER * units
+    place("nmos", {"w": 0.3e-6 * units, "l": 0.13e-6, "ng": units}, x0, 0, cell=cell)
+    place("pmos", {"w": 0.6e-6 * units, "l": 0.13e-6, "ng": units}, x0, 1.3, cell=cell)
+
+    # Join the gates between the devices, with the input contact on the left
+    for g in range(units):
+        xg = x0 + 0.34 + FINGER * g
+        box("poly", xg, 0.48, xg + 0.13, 1.12, cell)
+    box("poly", x0 - 0.6, 0.55, x0 + 0.47 + FINGER * (units - 1), 0.85, cell)
+    box("cont", x0 - 0.5, 0.62, x0 - 0.34, 0.78, cell)
+    box("m1", x0 - 0.6, 0.52, x0 - 0.24, 0.88, cell)
+
+    # Sources to the rails, drains joined on Metal2
+    for s in range(units + 1):
+        xs = x0 + 0.07 + FINGER * s
+        if s % 2 == 0:
+            box("m1", xs, -0.6, xs + 0.16, 0.0, cell)
+            box("m1", xs, 1.9, xs + 0.16, 2.2, cell)
+        else:
+            box("m1", xs - 0.065, 0.3, xs + 0.225, 1.3, cell)
+            box("v1", xs - 0.015, 0.905, xs + 0.175, 1.095, cell)
+    xd = x0 + 0.07 + FINGER
+    box("m2", xd - 0.2, 0.5, x0 + 0.07 + FINGER * (units - 1 + units % 2) + 0.36, 1.2, cell)
+    box("m1", x0 - 0.2, 2.2, x0 + max(width + 0.2, 2.4), 2.5, cell)
+
+    # Well tie above the supply rail
+    place("ntap1", {"w": 1e-6, "l": 1e-6}, x0, 2.7, cell=cell)
+    box("m1", x0 + 0.08, 2.5, x0 + 0.92, 2.75, cell)
+    box("nwell", x0 - 0.31, 0.99, x0 + max(width, 1.0) + 0.31, 3.94, cell)
+    return x0 + 0.07 + FINGER * (units - 1 + units % 2) + 0.36
+
+
+def driver_cell(units):
+    cell = layout.create_cell(f"dac_core_driver_{units}")
+    pre_out = inverter(cell, 0.0, units, "dvdd")
+    drv_out = inverter(cell, DRIVER_X, units, "vref")
+
+    # Input pad, pre-driver to driver, driver to rhigh
+    via1(-0.42, 0.7, cell)
+    box("m2", -1.6, 0.5, -0.23, 0.9, cell)
+    box("m2", pre_out, 0.5, DRIVER_X - 0.23, 1.2, cell)
+    via1(DRIVER_X - 0.42, 0.7, cell)
+    width = 0.5 * units
+    rhigh_y = 0.7 - width / 2
+    place("rhigh", {"w": width * 1e-6, "l": 20e-6}, RHIGH_X, rhigh_y, rotation=90, cell=cell)
+    box("v1", RHIGH_X - 20.375, 0.605, RHIGH_X - 20.185, 0.795, cell)
+    box("m2", drv_out, 0.5, RHIGH_X - 20.08, 1.2, cell)
+    box("v1", RHIGH_X + 0.185, 0.605, RHIGH_X + 0.375, 0.795, cell)
+    box("m2", RHIGH_X + 0.085, 0.505, RHIGH_X + 0.475, 0.895, cell)
+    via2(RHIGH_X + 0.28, 0.7, cell)
+
+    # VSS rail with substrate ties, and the rail taps for the spines
+    box("m1", -0.6, -0.9, DRIVER_X + max(0.6 + FINGER * units, 1.8), -0.6, cell)
+    for x in (1.0, DRIVER_X + 1.0):
+        place("ptap1", {}, x, -1.9, cell=cell)
+        box("m1", x + 0.14, -1.21, x + 0.64, -0.9, cell)
+    for net, x in SPINES.items():
+        y = -0.75 if net == "vss" else 2.35
+        via1(x, y, cell)
+        via2(x, y, cell)
+    return cell
+
+
+def driver_origin(side, k):
+    y = (k + 1) * PY + 6.4 - 0.7
+    x = -26.0 - RHIGH_X
+    if side == "p":
+        return x, y
+    return (N - 1) * PX + UNIT - x, y
+
+
+def draw_drivers(tracks):
+    cells = {}
+    right = (N - 1) * PX + UNIT
+    for side in "pn":
+        for k, name, units, behind in gen.LINES:
+            if units not in cells:
+                cells[units] = driver_cell(units)
+            x, y = driver_origin(side, k)
+            mirror = side == "n"
+            trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)
+            top.insert(db.DCellInstArray(cells[units].cell_index(), trans))
+            sign = -1 if mirror else 1
+            xr = x + sign * (RHIGH_X + 0.28)
+            net = f"bot_{side}{k}"
+            box("m3", min(xr, trunk_x(net)) - 0.15, y + 0.55, max(xr, trunk_x(net)) + 0.15, y + 0.85)
+            via2(trunk_x(net), y + 0.7)
+            tracks[net].append(y + 0.7)
+            xl = x + sign * -1.6
+            label(f"drive_{side}{k}", "m2", min(xl, xl + sign * 0.4), y + 0.5, max(xl, xl + sign * 0.4), y + 0.9)
+
+    # Spines and the rails above the array
+    rails = {"vss": (N - 1) * PY + 5.2, "dvdd": (N - 1) * PY + 7.2, "vref": (N - 1) * PY + 9.2}
+    bottom = {"vss": -18.8, "dvdd": PY, "vref": -7.6}
+    x_left = -26.0 - RHIGH_X
+    for net, offset in SPINES.items():
+        y_rail = rails[net]
+        for x in (x_left + offset, right - x_left - offset):
+            box("m3", x - 0.2, bottom[net], x + 0.2, y_rail + 1.0)
+            via3(x, y_rail + 0.5)
+        box("m4", x_left + offset - 0.5, y_rail, right - x_left - offset + 0.5, y_rail + 1.4 if net == "vss" else y_rail + 1.0)
+        label(net, "m4", x_left + offset - 0.5, y_rail, x_left + offset + 1.5, y_rail + 1.0)
+    return x_left
+
+
+# Deglitch MOS capacitor on VREF
+def draw_deglitch(x_left):
+    fingers = 20
+    length = 10.0
+    x0 = ((N - 1) * PX + UNIT) / 2 - (fingers * (length + 0.38) + 0.3) / 2
+    y0 = -18.0
+    place("nmos", {"w": 200e-6, "l": length * 1e-6, "ng": fingers}, x0, y0)
+    pitch = length + 0.38
+    x_end = x0 + fingers * pitch + 0.3
+    for s in range(fingers + 1):
+        xs = x0 + 0.07 + pitch * s
+        box("m1", xs, y0 - 0.6, xs + 0.16, y0, None)
+    box("m1", x0, y0 - 1.0, x_end, y0 - 0.6)
+    box("poly", x0 + 0.34, y0 + 10.1, x_end - 0.34, y0 + 10.7)
+    box("m1", x0 + 0.34, y0 + 10.23, x_end - 0.34, y0 + 10.57)
+    for g in range(fingers):
+        for step in range(8):
+            xc = x0 + 0.34 + pitch * g + 0.9 + step * 1.2
+            box("cont", xc, y0 + 10.32, xc + 0.16, y0 + 10.48)
+    for x in range(int(x0) + 2, int(x_end) - 2, 10):
+        place("ptap1", {}, x, y0 - 2.1)
+        box("m1", x + 0.14, y0 - 1.41, x + 0.64, y0 - 1.0)
+
+    # Gate to the left VREF spine, body to the left VSS spine
+    for xv in (x0 + 1.0, x_end - 1.0):
+        via1(xv, y0 + 10.4)
+        via1(xv, y0 - 0.8)
+    box("m2", x_left + SPINES["vref"] - 0.2, y0 + 10.2, x_end - 0.5, y0 + 10.6)
+    via2(x_left + SPINES["vref"], y0 + 10.4)
+    box("m2", x_left + SPINES["vss"] - 0.2, y0 - 1.0, x_end - 0.5, y0 - 0.6)
+    via2(x_left + SPINES["vss"], y0 - 0.8)
+
+
 def main():
     started = time.time()
     grid = floor_plan()
@@ -309,6 +455,13 @@ def main():
     draw_top_plates(grid)
     draw_bridge_returns(grid)
     tracks = draw_bottom_plates(grid)
+    x_left = draw_drivers(tracks)
+    draw_deglitch(x_left)
+    right = (N - 1) * PX + UNIT
+    for side in "pn":
+        x = trunk_x(f"cf_{side}")
+        tracks[f"cf_{side}"].append((N - 1) * PY + 11.0)
+        label(f"cf_{side}", "m2", x - 0.15, (N - 1) * PY + 10.4, x + 0.15, (N - 1) * PY + 11.2)
     for net, ys in tracks.items():
         x = trunk_x(net)
         box("m2", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)

@@ -69,9 +69,6 @@ def side_lines(side):
             f"XRD_{side}{k} {drv} {bot} vss rhigh w={wr:.2f}u l=20u"
             + note("108 kOhm per unit width, about 3 ns with its plates")
         )
-        out.append(
-            f"CWB_{side}{k} {bot} vss {PLATE_WIRE_FF_PER_UNIT * units:g}f" + note("estimated plate and wiring load")
-        )
 
     out.append("")
     out.append(f"* {side} side array")
@@ -84,15 +81,11 @@ def side_lines(side):
     out.append("")
     out.append(f"* {side} side bridge, bottom plate on the summing node")
     out.append(f"XCB_{side} {far} {top} cap_cmim {BRIDGE_SIZE} ; Cu + Cx/7 - Cc for the estimated far node")
-    out.append(f"CWX_{side} {far} vss {FAR_WIRE_FF:g}f ; estimated far node wiring (Cx)")
-    out.append(f"CWC_{side} {far} {top} {FAR_COUPLING_FF:g}f ; estimated far to summing coupling (Cc)")
 
     out.append("")
     out.append(f"* {side} side feedback capacitor")
     for u in range(CF_UNITS):
         out.append(f"XCF{side}_{u:03d} {top} cf_{side} cap_cmim {UNIT}")
-    out.append(f"CWS_{side} {top} vss {SUM_WIRE_FF:g}f ; estimated summing node wiring")
-    out.append(f"CWF_{side} cf_{side} vss {CF_WIRE_FF:g}f ; estimated output wiring and Cf bottom plates")
     out.append("")
     return out
 
