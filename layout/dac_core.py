@@ -27,13 +27,16 @@ PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "tm1": (126, 2
 
 # Array grid (um): 25 x 25 positions, unit MIM at the lower left of its position
 PX = 6.6
-PY = 8.8
+PY = 9.0
 N = 25
 UNIT = 4.0
 TRACK_Y0 = -0.4
 TRACK_PITCH = 0.6
 STUB_X = -0.4
 TRUNK_PITCH = 0.7
+END_STUB = PX - 3.78 - 1.64
+SHIELD_Y = (3.89 + PY + 0.11) / 2
+GAP_MID = PY / 2 + 2.0
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -156,10 +159,9 @@ def unit_origin(i, j):
 
 # Capacitors
 def draw_capacitors(grid):
-    side_bridge = gen.bridge_side_um()
     for (i, j), (side, net_top, bottom) in grid.items():
         x, y = unit_origin(i, j)
-        size = side_bridge if bottom.startswith("sum_") else UNIT
+        size = gen.bridge_side_um(side) if bottom.startswith("sum_") else UNIT
         place("cmim", {"w": size * 1e-6, "l": size * 1e-6}, x, y)
 
 
@@ -176,11 +178,15 @@ def draw_top_plates(grid):
         for net, first, last in runs:
             x1, y = unit_origin(first, j)
             x2, _ = unit_origin(last, j)
-            box("tm1", x1 + 0.11, y + 1.0, x2 + 3.89, y + 3.0)
+
+            # Run the strap past the end plates as far as spacing allows, so that the
+            # end units see nearly the same strap over their bottom plates as the others
+            end = 0.0 if net == "vss" else END_STUB
+            box("tm1", x1 + 0.11 - end, y + 1.0, x2 + 3.89 + end, y + 3.0)
             if net == "vss":
                 for i in range(first, last + 1):
                     xi, _ = unit_origin(i, j)
-                    box("tm1", xi + 1.18, y + 3.0, xi + 2.82, y + 5.6)
+                    box("tm1", xi + 1.18, y + 3.0, xi + 2.82, y + SHIELD_Y)
 
             # Rise to TopMetal2 above the unit at the run's outer end
             if net.startswith("sum_"):
@@ -194,7 +200,7 @@ def draw_top_plates(grid):
     width = (N - 1) * PX + UNIT
     for j in range(N - 1):
         _, y = unit_origin(0, j)
-        box("tm1", 0.11, y + 5.58, width - 0.11, y + 7.22)
+        box("tm1", 0.11, y + SHIELD_Y - 0.82, width - 0.11, y + SHIELD_Y + 0.82)
     for i in (0, N - 1):
         x, _ = unit_origin(i, 0)
         box("tm1", x + 0.11, -3.0, x + 3.89, (N - 1) * PY + 3.89)
@@ -223,17 +229,22 @@ def draw_bridge_returns(grid):
             continue
         x, y = unit_origin(i, j)
         if side == "p":
-            yc = y - 2.4
+            yc = y - PY + GAP_MID
             box("m5", x + 1.0, yc - 0.3, x + 3.0, y)
             box("m5", -5.6, yc - 0.3, x + 3.0, yc + 0.3)
             stack_x = (-5.6, -2.8)
         else:
-            yc = y + PY - 2.4
+            yc = y + GAP_MID
             box("m5", x + 1.0, y + 4.0, x + 3.0, yc + 0.3)
             right = (N - 1) * PX + UNIT
             box("m5", x + 1.0, yc - 0.3, right + 5.6, yc + 0.3)
             stack_x = (right + 2.8, right + 5.6)
         box("m5", stack_x[0], yc - 0.95, stack_x[1], yc + 0.95)
+
+        # Shield the far unit beside the bridge from the bridge's bottom plate
+        xs = x + PX - 1.28 if side == "p" else x - 1.3
+        box("m5", xs - 0.2, y - 0.6, xs + 0.2, y + 4.65)
+        box("v4", xs - 0.095, y + 1.905, xs + 0.095, y + 2.095)
         box("tm1", stack_x[0], yc - 0.95, stack_x[1], yc + 0.95)
         inner = stack_x[1] - 0.7 if side == "p" else stack_x[0] + 0.7
         outer = stack_x[0] + 1.0 if side == "p" else stack_x[1] - 1.0
@@ -374,7 +385,7 @@ def driver_cell(units):
 
 
 def driver_origin(side, k):
-    y = (k + 1) * PY + 6.4 - 0.7
+    y = (k + 1) * PY + GAP_MID - 0.7
     x = -26.0 - RHIGH_X
     if side == "p":
         return x, y

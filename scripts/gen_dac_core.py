@@ -20,23 +20,97 @@ LINES = [(k, f"t{k:02d}", 8, False) for k in range(15)] + [
 ]
 
 UNIT = "w=4u l=4u"
+UNIT_SIDE_UM = 4.0
 CF_UNITS = 128
 DUMMIES = 25 * 25 - 2 * (sum(n for _, _, n, _ in LINES) + CF_UNITS + 1)
+FAR_UNITS = sum(n for _, _, n, behind in LINES if behind)
 
-# Estimated loads until the core is drawn (fF)
-FAR_WIRE_FF = 6.0
-FAR_COUPLING_FF = 0.3
-SUM_WIRE_FF = 150.0
-CF_WIRE_FF = 200.0
-PLATE_WIRE_FF_PER_UNIT = 2.0
+# Kit cap_cmim at the typical corner: CJ = cap_carea, CJSW of cmim_core
+CAP_AREA_FF_UM2 = 1.5
+CAP_PERIMETER_FF_UM = 0.04
+GRID_UM = 0.005
+MAX_RESIDUAL_LSB = 0.1
 
-# Bridge drawn as Cu + Cx/7 - Cc, with Cu = 24.64 fF at 4u x 4u
-BRIDGE_SIDE_UM = 4.045
-BRIDGE_SIZE = f"w={BRIDGE_SIDE_UM:g}u l={BRIDGE_SIDE_UM:g}u"
+# Far node of the drawn core in fF (Cx to all but the summing node, Cc to the
+# summing node), read with --extracted from build/extracted/dac_core.spice of
+# `signoff extract signoff/dac_core.toml dac_core`, with the bridges drawn at
+# 4.115 um on both sides
+EXTRACTED_FF = {
+    "p": {"cx": 13.44, "cc": 0.487},
+    "n": {"cx": 13.45, "cc": 0.483},
+}
 
 
-def bridge_side_um():
-    return BRIDGE_SIDE_UM
+def mim_ff(side_um):
+    return CAP_AREA_FF_UM2 * side_um**2 + CAP_PERIMETER_FF_UM * 4 * side_um
+
+
+def bridge_target_ff(cx, cc):
+    # Weighs the far node by exactly 1/8 behind a virtual ground
+    return mim_ff(UNIT_SIDE_UM) + cx / FAR_UNITS - cc
+
+
+def side_for(target_ff):
+    a, b = CAP_AREA_FF_UM2, 4 * CAP_PERIMETER_FF_UM
+    exact = (-b + (b * b + 4 * a * target_ff) ** 0.5) / (2 * a)
+    return round(exact / GRID_UM) * GRID_UM
+
+
+def carry_residual_lsb(side_um, cx, cc):
+    """Step error at the 7-to-8 bridge carry, in LSB of the main array (Cu / 8)."""
+    unit = mim_ff(UNIT_SIDE_UM)
+    coupled = mim_ff(side_um) + cc
+    weight = coupled / (coupled + FAR_UNITS * unit + cx)
+    return 8 * FAR_UNITS * (1 / 8 - weight)
+
+
+def bridge_side_um(side):
+    values = EXTRACTED_FF[side]
+    return side_for(bridge_target_ff(values["cx"], values["cc"]))
+
+
+def read_far_node(path):
+    """Cx and Cc of both far nodes from an extracted netlist, in fF."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+    found = {side: {"cx": 0.0, "cc": 0.0, "caps": 0} for side in "pn"}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0][0].upper() != "C" or len(fields) < 4:
+                continue
+            text = fields[3].lower()
+            try:
+                value = float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+            except ValueError:
+                raise ValueError(f"{path}: unreadable capacitor line: {line.strip()}")
+            for side in "pn":
+                nodes = {fields[1], fields[2]}
+                if f"far_{side}" not in nodes or nodes == {f"far_{side}"}:
+                    continue
+                key = "cc" if f"sum_{side}" in nodes else "cx"
+                found[side][key] += value * 1e15
+                found[side]["caps"] += 1
+    for side in "pn":
+        if found[side]["caps"] == 0:
+            raise ValueError(f"{path}: no parasitic capacitor on far_{side}")
+    return {side: {"cx": found[side]["cx"], "cc": found[side]["cc"]} for side in "pn"}
+
+
+def check_bridges(far_ff, source):
+    failed = False
+    for side in "pn":
+        drawn = bridge_side_um(side)
+        cx, cc = far_ff[side]["cx"], far_ff[side]["cc"]
+        residual = carry_residual_lsb(drawn, cx, cc)
+        wanted = side_for(bridge_target_ff(cx, cc))
+        print(
+            f"gen_dac_core: {side} side, {source}: Cx {cx:.2f} fF, Cc {cc:.2f} fF, "
+            f"bridge {drawn:.3f} um drawn, {wanted:.3f} um wanted, residual {residual:+.3f} LSB",
+            file=sys.stderr,
+        )
+        if abs(residual) > MAX_RESIDUAL_LSB:
+            failed = True
+    return not failed
 
 
 def side_lines(side):
@@ -80,7 +154,10 @@ def side_lines(side):
 
     out.append("")
     out.append(f"* {side} side bridge, bottom plate on the summing node")
-    out.append(f"XCB_{side} {far} {top} cap_cmim {BRIDGE_SIZE} ; Cu + Cx/7 - Cc for the estimated far node")
+    size = bridge_side_um(side)
+    out.append(
+        f"XCB_{side} {far} {top} cap_cmim w={size:.3f}u l={size:.3f}u ; Cu + Cx/7 - Cc for the extracted far node"
+    )
 
     out.append("")
     out.append(f"* {side} side feedback capacitor")
@@ -121,7 +198,22 @@ def netlist():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", nargs="?", default="cells/dac_core.spice")
+    parser.add_argument("--extracted", help="extracted dac_core netlist to read Cx and Cc from")
     args = parser.parse_args()
+
+    # Check the drawn bridges against the committed far node, and against an extraction if given
+    if not check_bridges(EXTRACTED_FF, "committed values"):
+        sys.exit(f"gen_dac_core: bridge residual over {MAX_RESIDUAL_LSB} LSB for the committed far node")
+    if args.extracted:
+        try:
+            far_ff = read_far_node(args.extracted)
+        except (OSError, ValueError) as error:
+            sys.exit(f"gen_dac_core: {error}")
+        if not check_bridges(far_ff, args.extracted):
+            sys.exit(
+                f"gen_dac_core: the bridges drawn leave over {MAX_RESIDUAL_LSB} LSB at the bridge carry with "
+                f"the far node of {args.extracted}; update EXTRACTED_FF and redraw"
+            )
     text = netlist()
     with open(args.output, "w") as handle:
         handle.write(text)
