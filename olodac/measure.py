@@ -145,6 +145,12 @@ def _mean_over(t: np.ndarray, v: np.ndarray, start: float, stop: float) -> float
     return _integral(t, v, start, stop) / (stop - start)
 
 
+def integral(t, v, start: float, stop: float) -> float:
+    """Return the trapezoidal integral of v from start to stop."""
+    t, v = _check_waveform(t, v)
+    return _integral(t, v, start, stop)
+
+
 def _integral(t: np.ndarray, v: np.ndarray, start: float, stop: float) -> float:
     _check_inside(t, start, stop)
     inside = (t > start) & (t < stop)

@@ -1,0 +1,131 @@
+"""Charge weights of the array lines and their carry errors.
+
+Run as the post script of the weights testbench:
+
+    python3 -m olodac.weights [folder]
+
+The folder defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from olodac.measure import WaveformError, integral, read_wrdata, worst
+
+SIDES = ("p", "n")
+LINES = 21
+THERMOMETER = 15
+BINARY = range(15, 21)
+
+# Nominal weight of each line in differential LSB, b2 to b0 behind the bridge.
+# Both sides move at every code, so one side's line carries half its code weight.
+NOMINAL_LSB = [32.0] * THERMOMETER + [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]
+
+# Line schedule of benches/weights.sp: P lines 0 to 20, then N lines 0 to 20
+FIRST_RISE = 1.0e-6
+LINE_STEP = 60e-9
+LEAD = 5e-9
+
+# One differential LSB of charge at VREF = 1 V, Cu / 8 of a 4 um unit from each side
+LSB_CHARGE = 2 * 24.64e-15 / 8
+
+
+def rise_time(side: str, line: int) -> float:
+    """Return the time at which a line's drive input rises."""
+    return FIRST_RISE + (SIDES.index(side) * LINES + line) * LINE_STEP
+
+
+def line_charges(time, current_p, current_n) -> dict[str, np.ndarray]:
+    """Charge into each summing node over each line's window.
+
+    Returns {"p": array, "n": array} of shape (42,): the charge that the rise
+    of line m (P lines first) drove into sum_p and into sum_n.
+    """
+    time = np.asarray(time, dtype=float)
+    end = rise_time("n", LINES - 1) + LINE_STEP - LEAD
+    if time.size < 3 or time[0] > FIRST_RISE - LEAD or time[-1] < end:
+        raise WaveformError(f"the waveform does not cover the line schedule up to {end * 1e9:.0f} ns")
+    charges = {}
+    for name, current in (("p", current_p), ("n", current_n)):
+        windows = []
+        for side in SIDES:
+            for line in range(LINES):
+                start = rise_time(side, line) - LEAD
+                windows.append(integral(time, current, start, start + LINE_STEP))
+        charges[name] = np.array(windows)
+    return charges
+
+
+def differential_weights(charges: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """Weight of each line at the differential output, in coulombs.
+
+    A P line's charge into sum_n, and an N line's into sum_p, count against it.
+    """
+    into_p, into_n = charges["p"], charges["n"]
+    return {"p": into_p[:LINES] - into_n[:LINES], "n": into_n[LINES:] - into_p[LINES:]}
+
+
+def carry_errors(weights: dict[str, np.ndarray]) -> tuple[dict[str, float], float]:
+    """Step error at the 15 thermometer carries and the bridge carry, in endpoint LSB.
+
+    A code rising from 64 n - 1 to 64 n turns on P element n - 1 and turns off
+    the P binary bits, while the N side, which takes the complement, turns off
+    element 15 - n and turns on its binary bits. The bridge carry, 7 to 8,
+    swaps b2 to b0 for b3 on the P side and back on the N side.
+    """
+    wp, wn = weights["p"], weights["n"]
+    lsb = (np.sum(wp) + np.sum(wn)) / 1023
+    if not 0.5 * LSB_CHARGE < abs(lsb) < 2 * LSB_CHARGE:
+        raise WaveformError(f"endpoint LSB of {lsb * 1e15:.4g} fC, against {LSB_CHARGE * 1e15:.3g} fC")
+    for side, values in weights.items():
+        for line, (value, nominal) in enumerate(zip(values / lsb, NOMINAL_LSB)):
+            if abs(value - nominal) > 0.2 * nominal:
+                raise WaveformError(f"line {side}{line} weighs {value:.3f} LSB, not near {nominal:g}")
+
+    binary_p = np.sum(wp[15:21])
+    binary_n = np.sum(wn[15:21])
+    errors = {}
+    for n in range(1, 16):
+        step = wp[n - 1] - binary_p + wn[15 - n] - binary_n
+        errors[f"{64 * n - 1} to {64 * n}"] = step / lsb - 1.0
+    step = wp[17] - np.sum(wp[18:21]) + wn[17] - np.sum(wn[18:21])
+    errors["7 to 8"] = step / lsb - 1.0
+    return errors, lsb
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / "weights.dat"
+    print(f"weights: reading {path}")
+    try:
+        if not path.exists():
+            raise WaveformError(f"{path}: no waveform, so the deck found the block dead or did not finish")
+        data = read_wrdata(path)
+        charges = line_charges(data.time, data.column(0), data.column(1))
+        weights = differential_weights(charges)
+        errors, lsb = carry_errors(weights)
+    except WaveformError as error:
+        print(f"weights: error: {error}", file=sys.stderr)
+        return 1
+
+    # Report every line and carry
+    print(f"weights: endpoint LSB {lsb * 1e15:.5f} fC")
+    for side in SIDES:
+        values = weights[side] / lsb
+        print(f"weights: {side} lines " + " ".join(f"{value:.4f}" for value in values))
+    for name, error in errors.items():
+        print(f"weights: carry {name} error {error:+.4f} LSB")
+    largest, where = worst(list(errors.values()))
+    print(f"weights: worst at {list(errors)[where]}, {largest:+.4f} LSB")
+    print(f"carry_error_lsb = {abs(largest):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
