@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists check-generated cosim sim pytest test signoff clean
+.PHONY: all netlists check-generated cosim sim pytest test signoff crossings mismatch clean
 
 all: netlists cosim
 
@@ -49,6 +49,13 @@ signoff: cosim
 	done
 
 test: check-generated cosim pytest signoff
+
+# Sweeps outside CI, written into doc/crossings.rst
+crossings: cosim
+	$(PYTHON) scripts/sweeps.py crossings
+
+mismatch: cosim
+	$(PYTHON) scripts/sweeps.py mismatch
 
 clean:
 	rm -rf build
