@@ -57,14 +57,13 @@ def run(config: str, benches: list[str], corners: list[str], out: Path, cores: i
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         print(f"sweeps: signoff sim exited with {result.returncode}; its results are still tabulated", flush=True)
-    spec = out / "spec"
-    if not (spec / "values.csv").exists() or not (spec / "table.md").exists():
-        raise SystemExit(f"sweeps: {spec} has no values.csv or table.md, so the run gave nothing to tabulate")
-    return spec
+    return out / "spec"
 
 
 def table(config: str, spec: Path) -> list[str]:
     """Rows of one run as reStructuredText list-table lines."""
+    if not (spec / "values.csv").exists() or not (spec / "table.md").exists():
+        raise SystemExit(f"sweeps: {spec} has no values.csv or table.md, so the run gave nothing to tabulate")
     rows = specs(ROOT / config)
     by_about = {row.get("about", name): name for name, row in rows.items()}
 
@@ -78,7 +77,10 @@ def table(config: str, spec: Path) -> list[str]:
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Where", "     - Figure", "     - Limit", "     - Row status over the run"]
     with open(spec / "values.csv", newline="") as handle:
-        for record in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise SystemExit(f"sweeps: {spec / 'values.csv'} has no row, where, value and unit columns")
+        for record in reader:
             name = record["row"]
             row = rows.get(name, {})
             lines += [f"   * - {name}", f"     - {record['where']}",
