@@ -105,18 +105,16 @@ def floor_plan():
             for col in range(23):
                 put(row, col, side, f"sum_{side}", f"cf_{side}")
 
-    # Thermometer elements: 4 units in row r and 4 point-mirrored in row 22 - r
-    for side, pairs in (("p", (8, 6, 4)), ("n", (9, 7, 5))):
+    # Thermometer elements: 4 units in row r and 4 point-mirrored in row 22 - r,
+    # away from the row ends; b4 in the central pair, b5 two pairs out, b3 next to the centre
+    for side, pairs in (("p", (8, 6, 4, 2)), ("n", (9, 7, 5, 3))):
         for k in range(15):
             row = pairs[k // 5]
-            first = 1 + 4 * (k % 5)
-            for col in range(first, first + 4):
+            inner = [c for c in range(1, 22) if c != 11] if k < 5 else list(range(1, 21))
+            for col in inner[4 * (k % 5):4 * (k % 5) + 4]:
                 put(row, col, side, f"sum_{side}", f"bot_{side}{k}")
                 put(22 - row, 22 - col, side, f"sum_{side}", f"bot_{side}{k}")
-
-        # b5 and b4 beside the thermometer blocks of the central pair, b3 next to the centre
-        row = pairs[0]
-        for col, k in ((21, 15), (22, 15), (0, 16)):
+        for row, col, k in ((pairs[3], 10, 15), (pairs[3], 12, 15), (pairs[0], 11, 16)):
             put(row, col, side, f"sum_{side}", f"bot_{side}{k}")
             put(22 - row, 22 - col, side, f"sum_{side}", f"bot_{side}{k}")
         put(10 if side == "p" else 12, 11, side, f"sum_{side}", f"bot_{side}17")
