@@ -112,3 +112,45 @@ back in series with each circuit's AVDD ramp ran to the end, as it had in two
 earlier whole runs, and the bench keeps that form. Only the order of the
 source elements differed, so the failure lies in the time-step control, not in
 the circuit.
+
+Bridge side from the extracted far node
+---------------------------------------
+The bridges were drawn at 4.045 um for the estimated far node (Cx = 6 fF,
+Cc = 0.3 fF). The first extraction of the drawn core read Cx = 13.0 fF and
+Cc = 0.43 fF on each side, which would have left +0.20 LSB at the bridge
+carry (7 to 8). The generator now sizes the bridge from the extracted values, and it
+was redrawn at 4.115 um. The extraction of the redrawn core reads
+Cx = 13.44 fF and Cc = 0.49 fF (P side), a residual of +0.003 LSB. Cc is the
+bridge's own top-plate fringe, above the 0.3 fF budget, and taken out by the
+size.
+
+Summing-node strap at the end of a row
+--------------------------------------
+In the first extraction b5 and b4, which sat at the ends of their rows,
+coupled 0.46 and 0.42 fF a unit into their summing node, against 0.51 fF for
+the thermometer units, so both lines were 0.2 fF light (0.07 LSB each at the
+thermometer carries). The TopMetal1 strap that joins a row's top plates
+crosses each gap over both neighbours' bottom-plate margins, and an end unit
+had it on one side only. The strap now runs 1.18 um past the end plates, and
+b5 and b4 moved away from the row ends. The thermometer and binary lines now
+lie within 0.032 fF of their unit count.
+
+Far unit beside the bridge
+--------------------------
+The bridge's bottom plate, on the summing node, lay 1.4 um from the Metal5
+bottom plate of a b2 unit, and b2 coupled 0.21 fF straight into sum_p
+(0.07 LSB at the bridge carry). A Metal5 VSS strip between them, tied to the
+Metal4 plane, cut it to 0.007 fF.
+
+Bridge beside the VSS shield
+----------------------------
+At 4.115 um the bridge's TopMetal1 plate came 1.575 um from the VSS shield
+above it, under the 1.64 um of TM1.b, while the 4 um units kept 1.69 um. The
+row pitch was raised from 8.8 um to 9.0 um, which leaves 1.68 um beside a
+bridge of up to 4.2 um.
+
+Rail notch in the one-unit driver
+---------------------------------
+The VSS rail of the one-unit driver stopped 0.03 um short of the tie of its
+second substrate tap, a Metal1 notch (M1.b). The rail now reaches past that
+tap in every driver.

@@ -6,6 +6,8 @@ import time
 
 import klayout.db as db
 
+if "PDK_ROOT" not in os.environ:
+    sys.exit("dac_core layout: set PDK_ROOT to the folder that holds ihp-sg13g2")
 sys.modules.setdefault("pya", db)
 KLAYOUT_PY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KLAYOUT_PY, os.path.join(KLAYOUT_PY, "pycell4klayout-api/source/python")]
@@ -106,7 +108,7 @@ def floor_plan():
                 put(row, col, side, f"sum_{side}", f"cf_{side}")
 
     # Thermometer elements: 4 units in row r and 4 point-mirrored in row 22 - r,
-    # away from the row ends; b4 in the central pair, b5 two pairs out, b3 next to the centre
+    # away from the row ends, b4 in the central pair, b5 in rows 2 and 20 (3 and 19), b3 next to the centre
     for side, pairs in (("p", (8, 6, 4, 2)), ("n", (9, 7, 5, 3))):
         for k in range(15):
             row = pairs[k // 5]
@@ -238,16 +240,16 @@ def draw_bridge_returns(grid):
             box("m5", x + 1.0, yc - 0.3, right + 5.6, yc + 0.3)
             stack_x = (right + 2.8, right + 5.6)
         box("m5", stack_x[0], yc - 0.95, stack_x[1], yc + 0.95)
-
-        # Shield the far unit beside the bridge from the bridge's bottom plate
-        xs = x + PX - 1.28 if side == "p" else x - 1.3
-        box("m5", xs - 0.2, y - 0.6, xs + 0.2, y + 4.65)
-        box("v4", xs - 0.095, y + 1.905, xs + 0.095, y + 2.095)
         box("tm1", stack_x[0], yc - 0.95, stack_x[1], yc + 0.95)
         inner = stack_x[1] - 0.7 if side == "p" else stack_x[0] + 0.7
         outer = stack_x[0] + 1.0 if side == "p" else stack_x[1] - 1.0
         box("tv1", inner - 0.21, yc - 0.21, inner + 0.21, yc + 0.21)
         box("tv2", outer - 0.45, yc - 0.45, outer + 0.45, yc + 0.45)
+
+        # Shield the far unit beside the bridge from the bridge's bottom plate
+        xs = x + PX - 1.28 if side == "p" else x - 1.3
+        box("m5", xs - 0.2, y - 0.6, xs + 0.2, y + 4.65)
+        box("v4", xs - 0.095, y + 1.905, xs + 0.095, y + 2.095)
 
 
 # Bottom plates: one stub a unit down to its line's Metal3 track, under a Metal4 VSS plane
@@ -318,7 +320,7 @@ RHIGH_X = 33.4
 SPINES = {"dvdd": 1.0, "vss": 3.0, "vref": DRIVER_X + 2.0}
 
 
-def inverter(cell, x0, units, supply):
+def inverter(cell, x0, units):
     width = 0.3 + FINGER * units
     place("nmos", {"w": 0.3e-6 * units, "l": 0.13e-6, "ng": units}, x0, 0, cell=cell)
     place("pmos", {"w": 0.6e-6 * units, "l": 0.13e-6, "ng": units}, x0, 1.3, cell=cell)
@@ -353,8 +355,8 @@ def inverter(cell, x0, units, supply):
 
 def driver_cell(units):
     cell = layout.create_cell(f"dac_core_driver_{units}")
-    pre_out = inverter(cell, 0.0, units, "dvdd")
-    drv_out = inverter(cell, DRIVER_X, units, "vref")
+    pre_out = inverter(cell, 0.0, units)
+    drv_out = inverter(cell, DRIVER_X, units)
 
     # Input pad, pre-driver to driver, driver to rhigh
     via1(-0.42, 0.7, cell)
@@ -370,7 +372,7 @@ def driver_cell(units):
     box("m2", RHIGH_X + 0.085, 0.505, RHIGH_X + 0.475, 0.895, cell)
     via2(RHIGH_X + 0.28, 0.7, cell)
 
-    # VSS rail with substrate ties, and the rail taps for the spines
+    # VSS rail with substrate ties, and the taps for the spines
     box("m1", -0.6, -0.9, DRIVER_X + max(0.6 + FINGER * units, 1.8), -0.6, cell)
     for x in (1.0, DRIVER_X + 1.0):
         place("ptap1", {}, x, -1.9, cell=cell)
@@ -419,7 +421,8 @@ def draw_drivers(tracks):
         for x in (x_left + offset, right - x_left - offset):
             box("m3", x - 0.2, bottom[net], x + 0.2, y_rail + 1.0)
             via3(x, y_rail + 0.5)
-        box("m4", x_left + offset - 0.5, y_rail, right - x_left - offset + 0.5, y_rail + 1.4 if net == "vss" else y_rail + 1.0)
+        height = 1.4 if net == "vss" else 1.0
+        box("m4", x_left + offset - 0.5, y_rail, right - x_left - offset + 0.5, y_rail + height)
         label(net, "m4", x_left + offset - 0.5, y_rail, x_left + offset + 1.5, y_rail + 1.0)
     return x_left
 
@@ -435,7 +438,7 @@ def draw_deglitch(x_left):
     x_end = x0 + fingers * pitch + 0.3
     for s in range(fingers + 1):
         xs = x0 + 0.07 + pitch * s
-        box("m1", xs, y0 - 0.6, xs + 0.16, y0, None)
+        box("m1", xs, y0 - 0.6, xs + 0.16, y0)
     box("m1", x0, y0 - 1.0, x_end, y0 - 0.6)
     box("poly", x0 + 0.34, y0 + 10.1, x_end - 0.34, y0 + 10.7)
     box("m1", x0 + 0.34, y0 + 10.23, x_end - 0.34, y0 + 10.57)
@@ -466,7 +469,8 @@ def main():
     tracks = draw_bottom_plates(grid)
     x_left = draw_drivers(tracks)
     draw_deglitch(x_left)
-    right = (N - 1) * PX + UNIT
+
+    # Cf trunks up to their labels, then every trunk over its taps
     for side in "pn":
         x = trunk_x(f"cf_{side}")
         tracks[f"cf_{side}"].append((N - 1) * PY + 11.0)
