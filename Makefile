@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists check-generated cosim sim pytest test signoff layout crossings mismatch clean
+.PHONY: all netlists check-generated cosim sim pytest test signoff layout extract crossings mismatch clean
 
 all: netlists cosim
 
@@ -30,6 +30,15 @@ layout: build/gds/dac_core.gds
 build/gds/dac_core.gds: layout/dac_core.py scripts/gen_dac_core.py
 	$(PYTHON_EXE) layout/dac_core.py
 
+# Extract dac_core and merge the drivers' fingers back into the schematic's devices.
+# The extraction runs with merged= because signoff refuses a listed netlist that
+# does not exist yet.
+extract: build/extracted/dac_core_merged.spice
+
+build/extracted/dac_core_merged.spice: build/gds/dac_core.gds cells/dac_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/dac_core.toml dac_core -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/dac_core.spice $@
+
 # Compare the committed generated files with fresh ones
 check-generated:
 	@mkdir -p build/generated
@@ -49,7 +58,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration in signoff/
-signoff: cosim layout
+signoff: cosim layout extract
 	@for config in $(RUNS); do \
 	  echo "signoff: $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -154,3 +154,13 @@ Rail notch in the one-unit driver
 The VSS rail of the one-unit driver stopped 0.03 um short of the tie of its
 second substrate tap, a Metal1 notch (M1.b). The rail now reaches past that
 tap in every driver.
+
+Simulation time of the extracted core
+-------------------------------------
+Magic extracts each finger of the drivers as a transistor of its own, 1092 in
+all against the schematic's 169. The weights bench took 600 s of CPU at tt on
+that netlist against 66 s on the schematic, and the function bench 817 s
+against 102 s with the extracted core in the whole circuit. The fingers are
+now merged back into the schematic's devices after extraction
+(``make extract``), with every capacitor kept, and the weights bench takes
+144 s at tt.
