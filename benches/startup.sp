@@ -194,7 +194,9 @@ let ramp_end_us = ramp_end * 1e6
 echo "AVDD ramp ends at $&ramp_end_us us"
 if t_bias_low lt stop_time
   let event_us = t_bias_low * 1e6
-  echo "bias_ok rose at $&event_us us"
+  let avdd_rise_v = 0
+  meas tran avdd_rise_v find v(avdd) at=$&t_bias_low
+  echo "bias_ok rose at $&event_us us, at an AVDD of $&avdd_rise_v V"
 end
 if t_ready_low lt stop_time
   let event_us = t_ready_low * 1e6

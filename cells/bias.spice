@@ -50,10 +50,10 @@ xc_detect detect vss cap_cmim w=8u l=8u ; 0.1 pF holds detect low while avdd ram
 * A Schmitt trigger, because detect rises slowly during a supply ramp.
 xp_trig1 trig_p detect avdd avdd sg13_hv_pmos w=1u l=0.4u ; minimum, detect is a 5 uA node
 xp_trig2 detect_b detect trig_p avdd sg13_hv_pmos w=1u l=0.4u ; minimum
-xp_trig_fb trig_p detect_b vss avdd sg13_hv_pmos w=1u l=0.4u ; as strong as the stack, for about 0.5 V of hysteresis
-xn_trig1 trig_n detect vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
-xn_trig2 detect_b detect trig_n vss sg13_hv_nmos w=0.5u l=0.45u ; minimum
-xn_trig_fb trig_n detect_b avdd vss sg13_hv_nmos w=0.5u l=0.45u ; as strong as the stack
+xp_trig_fb trig_p detect_b vss avdd sg13_hv_pmos w=1u l=0.4u ; puts the falling trip near 0.9 V
+xn_trig1 trig_n detect vss vss sg13_hv_nmos w=2u l=0.45u ; wide, so the rising trip stays near 1.25 V
+xn_trig2 detect_b detect trig_n vss sg13_hv_nmos w=2u l=0.45u ; wide, as above
+xn_trig_fb trig_n detect_b avdd vss sg13_hv_nmos w=0.5u l=1u ; weak, a higher trip would miss the reset release at ss_cold
 
 * supply divider
 * 9 of 24 units put vref on sense at 2.67 V. With supply_b high the bottom unit is
