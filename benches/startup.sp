@@ -76,7 +76,21 @@ save v(outp) v(outn) v(bias_ok) v(ready) v(fb_reset) v(refresh) v(avdd) v(dvdd)
 * CPU time. The 20 MHz clock still gets five points a period.
 let ramp_end = (1 + ramp_us) * 1e-6
 let stop_time = ramp_end + 30e-6
+let t_check = ramp_end + 5e-6
+stop when time > $&t_check
 tran 10n $&stop_time
+
+* Stop early when bias_ok is still low 5 us after the ramp
+* A dead bias cell then ends the run at once, and the checks below print no figure.
+let check_last = length(time) - 1
+let bias_ok_check = v(bias_ok)[check_last]
+let avdd_check = v(avdd)[check_last]
+if bias_ok_check gt (0.5 * avdd_check)
+  delete all
+  resume
+else
+  echo "startup: bias_ok is low 5 us after the ramp, so the run ends there"
+end
 
 * Keep the waveforms in the run folder for diagnosis
 set wr_singlescale

@@ -112,3 +112,18 @@ back in series with each circuit's AVDD ramp ran to the end, as it had in two
 earlier whole runs, and the bench keeps that form. Only the order of the
 source elements differed, so the failure lies in the time-step control, not in
 the circuit.
+
+Current flag after the reset release at ss_cold
+-----------------------------------------------
+The first Schmitt trigger on the bias cell's current flag had feedback
+devices as strong as its stacks, so the flag tripped when detect reached
+about 1.9 V. detect charges slowly after power-up, and at ss_cold bias_ok
+rose 0.52 us into
+``signoff sim signoff/olodac.toml brownout --corner ss_cold``, after rst_n
+was released at 0.5 us. ready missed the synchronizer's first edge, slot 0
+came at 8.1717 us instead of 8.1156 us, and the deck printed no figure. The
+NMOS stack was widened and its feedback device made weak and long, which put
+the rising trip near 1.25 V and the falling trip near 0.9 V at ss_cold. In a
+block simulation of the bias cell alone with a 100 ns ramp to 3.0 V at
+ss_cold, bias_ok now rises at 0.42 us (0.38 us with the former plain
+inverter), and the same brown-out run finds slot 0 at 8.113 us.

@@ -65,11 +65,11 @@ table says. No limit was eased.
      - medium
      - Every deck checks supply current, output common mode and the held
        output before it prints a figure.
-     - Alive check in every deck. The planted fault that disconnects the
-       start-up device is not built as a sign-off fault yet and is listed
-       as open. One run of the startup bench at typical on a scratch copy
-       with the start-up device's drain disconnected printed no figure at
-       either ramp: bias_ok never rose and the logic never left reset.
+     - Alive check in every deck. The planted fault ``startup_device``
+       leaves the start-up device's drain on a node of its own and must fail
+       the startup row at every corner. With it the startup bench prints no
+       figure at either ramp: bias_ok never rises and the logic never leaves
+       reset.
    * - R7
      - At codes near 0 and 1023 each output is 0.5 V from vcm, 0.86 V in a
        full-scale step. A plain differential-difference pair is fully
@@ -98,3 +98,18 @@ table says. No limit was eased.
      - 25 x 25 positions at a pitch of 6.56 um or more, about 165 um square.
      - DRC of the drawn core, not built yet and listed as open. The
        schematic already holds 526 active units and 99 dummies.
+   * - R15
+     - 100 us AVDD ramp with 100 mV peak-to-peak of 1 MHz ripple. bias_ok
+       comes from a slowly rising node through a minimum inverter with no
+       hysteresis, rises at about AVDD = 1.2 V and can chatter, and it can
+       release the reset where the OTA has no headroom. No run shows a
+       brown-out.
+     - medium
+     - bias_ok needs both the bias current above half its design value and
+       AVDD above a level set by a kit-resistor divider against vref. The
+       divider's bottom unit is shorted until the comparator trips, which
+       gives about 0.2 V of hysteresis (rising near 2.88 V, falling near
+       2.66 V), and the current flag goes through a Schmitt trigger.
+     - ``brownout.time_us`` and ``brownout.ready_rises`` at every corner,
+       whole circuit with AVDD at 1.5 V for 5 us. ``startup.time_us`` with
+       the AVDD at which bias_ok rose, at ramps of 1 us and 100 us.
