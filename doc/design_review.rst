@@ -70,8 +70,8 @@ table says. No limit was eased.
        the startup row at every corner. With it the startup bench prints no
        figure at either ramp at tt and ss_cold, because bias_ok never rises
        and the logic never leaves reset. At ff_hot junction leakage still
-       starts the core, about 14 us after a 1 us ramp, so there the row
-       fails on the 1 us ramp alone.
+       starts the core, 14.4 us after a 1 us ramp in the startup bench on
+       the schematic, so there the row fails on the 1 us ramp alone.
    * - R7
      - At codes near 0 and 1023 each output is 0.5 V from vcm, 0.86 V in a
        full-scale step. A plain differential-difference pair is fully
