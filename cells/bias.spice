@@ -55,7 +55,7 @@ xn_trig1 trig_n detect vss vss sg13_hv_nmos w=2u l=0.45u ; wide, so the rising t
 xn_trig2 detect_b detect trig_n vss sg13_hv_nmos w=2u l=0.45u ; wide, as above
 xn_trig_fb trig_n detect_b avdd vss sg13_hv_nmos w=0.5u l=1u ; weak, a higher trip would miss the reset release at ss_cold
 
-* supply divider, units of about 70 kOhm for 2 uA at 3.3 V
+* supply divider, units of about 74 kOhm for 1.9 uA at 3.3 V
 * 9 of 24 units put vref on sense at 2.67 V. With supply_b high the bottom unit is
 * shorted, 8 of 23, so sense reaches vref only at 2.87 V.
 xr_sense1 avdd sense1 vss rhigh w=1u l=50u
