@@ -164,3 +164,18 @@ against 102 s with the extracted core in the whole circuit. The fingers are
 now merged back into the schematic's devices after extraction
 (``make extract``), with every capacitor kept, and the weights bench takes
 144 s at tt.
+
+Current flag after the reset release at ss_cold
+-----------------------------------------------
+The first Schmitt trigger on the bias cell's current flag had feedback
+devices as strong as its stacks, so the flag tripped when detect reached
+about 1.9 V. detect charges slowly after power-up, and at ss_cold bias_ok
+rose 0.52 us into
+``signoff sim signoff/olodac.toml brownout --corner ss_cold``, after rst_n
+was released at 0.5 us. ready missed the synchronizer's first edge, slot 0
+came at 8.1717 us instead of 8.1156 us, and the deck printed no figure. The
+NMOS stack was widened and its feedback device made weak and long, which put
+the rising trip near 1.25 V and the falling trip near 0.9 V at ss_cold. In a
+block simulation of the bias cell alone with a 100 ns ramp to 3.0 V at
+ss_cold, bias_ok now rises at 0.42 us (0.38 us with the former plain
+inverter), and the same brown-out run finds slot 0 at 8.113 us.
