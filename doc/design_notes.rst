@@ -162,8 +162,8 @@ all against the schematic's 169. The weights bench took 600 s of CPU at tt on
 that netlist against 66 s on the schematic, and the function bench 817 s
 against 102 s with the extracted core in the whole circuit. The fingers are
 now merged back into the schematic's devices after extraction
-(``make extract``), with every capacitor kept, and the weights bench takes
-144 s at tt.
+(``make extract``), with every capacitor kept. The weights bench takes 144 s
+at tt, and the function bench 253 s with the same figures.
 
 Current flag after the reset release at ss_cold
 -----------------------------------------------
