@@ -27,18 +27,18 @@ xp_off2 close_b off_b avdd avdd sg13_hv_pmos w=8u l=0.4u ; drives about 0.2 pF o
 xn_off2 close_b off_b vss vss sg13_hv_nmos w=4u l=0.45u ; drives about 0.2 pF of switch gates
 
 * P side T-switch
-* The PMOS on the summing node has its well on the middle node. With the well on
-* avdd its junctions leak about 90 pA into the summing node at 125 C.
-xn_p1 sum_p close mid_p vss sg13_hv_nmos w=8u l=0.45u ; half of the NMOS width, to limit charge on the summing node
-xp_p1 sum_p close_b mid_p mid_p sg13_hv_pmos w=16u l=0.4u ng=2 ; carries the top of the range at ss and -40 C
+* The switch on the summing node is an NMOS alone. A PMOS there needs its well on
+* the middle node to keep its leakage low, and then each code step that kicks the
+* summing node 0.3 V above vcm forward-biases its drain junction, which at 125 C
+* stores up to 0.3 LSB until the next refresh.
+xn_p1 sum_p close mid_p vss sg13_hv_nmos w=16u l=0.45u ng=2 ; passes the 1.65 V reset level at 3.0 V and -40 C
 xn_p2 mid_p close outn vss sg13_hv_nmos w=12u l=0.45u ng=2 ; wider, its charge goes to outn and vcm
 xp_p2 mid_p close_b outn avdd sg13_hv_pmos w=24u l=0.4u ng=4 ; wider, keeps the whole switch under 1 kOhm
 xn_p3 mid_p close_b vcm vss sg13_hv_nmos w=1u l=0.45u ; small, only holds the middle node
 xp_p3 mid_p close vcm avdd sg13_hv_pmos w=1u l=0.4u ; small, only holds the middle node
 
 * N side T-switch
-xn_n1 sum_n close mid_n vss sg13_hv_nmos w=8u l=0.45u ; same as the P side
-xp_n1 sum_n close_b mid_n mid_n sg13_hv_pmos w=16u l=0.4u ng=2 ; same as the P side
+xn_n1 sum_n close mid_n vss sg13_hv_nmos w=16u l=0.45u ng=2 ; same as the P side
 xn_n2 mid_n close outp vss sg13_hv_nmos w=12u l=0.45u ng=2 ; same as the P side
 xp_n2 mid_n close_b outp avdd sg13_hv_pmos w=24u l=0.4u ng=4 ; same as the P side
 xn_n3 mid_n close_b vcm vss sg13_hv_nmos w=1u l=0.45u ; same as the P side
