@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(refresh) v(bias_ok) v(avdd) i(vavdd)
-tran 5n 111.8u
+tran 5n 218u
 
 let vd = v(outp) - v(outn)
 let cm = 0.5 * (v(outp) + v(outn))
@@ -99,6 +99,15 @@ if abs(held - 0.999023) > 0.04
 end
 if abs(common - 1.65) > 0.05
   echo "settle: common mode $&common V"
+  let alive = 0
+end
+
+* Check the held code 0 before the second refresh
+let held = 100
+let at_time = slot0 + 200e-9 * 1024 - 10e-9
+meas tran held find vd at=$&at_time
+if abs(held + 0.999023) > 0.04
+  echo "settle: code 0 reads $&held V"
   let alive = 0
 end
 

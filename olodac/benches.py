@@ -28,6 +28,10 @@ FINAL_WINDOW = 40e-9
 # The refresh output crosses half its swing 0.5 ns after the slot starts
 REFRESH_DELAY = 0.5e-9
 
+# Band and span of the common-mode recovery after a refresh
+COMMON_BAND = 1e-3
+COMMON_SLOTS = 25
+
 
 @dataclass
 class Record:
@@ -37,6 +41,7 @@ class Record:
     differential: np.ndarray
     slot0: float
     lines: list[str] = field(default_factory=list)
+    common: np.ndarray | None = None
 
     def slot(self, number: float) -> float:
         return self.slot0 + number * SLOT
@@ -55,7 +60,7 @@ def load(path: str | Path) -> Record:
     if swing < 0.5:
         raise WaveformError(f"{path}: refresh never rises above {swing:.3g} V")
     slot0 = first_rise(data.time, refresh, 0.5 * swing) - REFRESH_DELAY
-    return Record(time=data.time, differential=outp - outn, slot0=slot0)
+    return Record(time=data.time, differential=outp - outn, slot0=slot0, common=0.5 * (outp + outn))
 
 
 def read_time(record: Record, sequence: str, index: int) -> float:
@@ -98,7 +103,7 @@ def carry(record: Record) -> dict[str, float]:
 
 
 def settle(record: Record) -> dict[str, float]:
-    """Full-scale step settling, up and down, and the return from a refresh."""
+    """Full-scale step settling, up and down, the return from a refresh and the stored error."""
     tolerance = 0.5 * LSB
     tail = 100e-9
     figures = {}
@@ -112,21 +117,68 @@ def settle(record: Record) -> dict[str, float]:
         times.append(elapsed)
     figures["step_ns"] = max(times) * 1e9
 
-    # The return from the refresh at slot 512, against the output before it
-    before = record.at(record.slot(REFRESH_SLOTS) - READ_MARGIN)
-    restart = record.slot(REFRESH_SLOTS + 1)
+    # Return from the refreshes at slot 512 (code 1023) and 1024 (code 0)
+    jumps = []
+    for number, code in ((1, 1023), (2, 0)):
+        elapsed, jump = refresh_return(record, number * REFRESH_SLOTS, code)
+        if number == 1 and elapsed is not None:
+            figures["refresh_ns"] = elapsed * 1e9
+        jumps.append(jump)
+    figures["refresh_jump_lsb"], _ = worst(jumps)
+
+    # Log the common-mode recovery after each refresh
+    for number, code in ((1, 1023), (2, 0)):
+        common_recovery(record, number * REFRESH_SLOTS, code)
+    return figures
+
+
+def refresh_return(record: Record, slot: int, code: int) -> tuple[float | None, float]:
+    """Return time and jump, in LSB, of the output's return from the refresh at a slot.
+
+    The jump is the settled output after the refresh less the output 10 ns
+    before it. The return time is None when the output never gets within
+    0.5 LSB of its value before the refresh.
+    """
+    tolerance = 0.5 * LSB
+    tail = 100e-9
+    before = record.at(record.slot(slot) - READ_MARGIN)
+    restart = record.slot(slot + 1)
     t, v = window(record.time, record.differential, restart, restart + 5 * SLOT - 5e-9)
     final = float(np.mean(v[t >= t[-1] - tail]))
-    record.lines.append(f"settle: before the refresh {before:.6f} V, "
-                        f"after it {final:.6f} V ({(final - before) / LSB:+.3f} LSB)")
+    jump = (final - before) / LSB
+    record.lines.append(f"settle: code {code} before the refresh at slot {slot} {before:.6f} V, "
+                        f"after it {final:.6f} V ({jump:+.3f} LSB)")
     try:
         elapsed = settle_time(t, v, restart, tolerance, tail, target=before)
     except WaveformError as error:
-        record.lines.append(f"settle: the output does not return to its value before the refresh: {error}")
-    else:
-        record.lines.append(f"settle: return from the refresh in {elapsed * 1e9:.1f} ns")
-        figures["refresh_ns"] = elapsed * 1e9
-    return figures
+        record.lines.append(f"settle: code {code} does not return to its value before the refresh: {error}")
+        return None, jump
+    record.lines.append(f"settle: code {code} returns from the refresh in {elapsed * 1e9:.1f} ns")
+    return elapsed, jump
+
+
+def common_recovery(record: Record, slot: int, code: int) -> None:
+    """Log the common-mode kick of the refresh at a slot and its recovery to within 1 mV.
+
+    The reference is the mean common mode over the 100 ns before the refresh.
+    The recovery time is counted from the start of the refresh slot and
+    looked for over the next 25 slots.
+    """
+    if record.common is None:
+        raise WaveformError("the record has no common mode")
+    start = record.slot(slot)
+    reference = value_at(record.time, record.common, start - READ_MARGIN, 100e-9)
+    t, v = window(record.time, record.common, start, record.slot(slot + COMMON_SLOTS))
+    deviation = v - reference
+    kick = float(deviation[np.argmax(np.abs(deviation))])
+    outside = np.nonzero(np.abs(deviation) > COMMON_BAND)[0]
+    if outside.size and outside[-1] == len(t) - 1:
+        record.lines.append(f"settle: code {code} common mode kicked {kick * 1e3:+.2f} mV by the refresh, "
+                            f"still {deviation[-1] * 1e3:+.2f} mV off {(t[-1] - start) * 1e6:.2f} us later")
+        return
+    recovered = t[outside[-1] + 1] - start if outside.size else 0.0
+    record.lines.append(f"settle: code {code} common mode kicked {kick * 1e3:+.2f} mV by the refresh, "
+                        f"within 1 mV {recovered * 1e9:.0f} ns after the slot starts")
 
 
 def glitch(record: Record) -> dict[str, float]:
@@ -149,14 +201,16 @@ def glitch(record: Record) -> dict[str, float]:
 
     # Net area of each mid-scale step against the one-bit step in its direction
     net = []
+    figures = {}
     for mid, reference, name in ((0, 1, "up"), (3, 2, "down")):
+        figures[f"raw_{name}_pvs"] = areas[mid] * 1e12
         if abs(heights[reference]) < 0.25 * LSB:
             raise WaveformError(f"the one-LSB step {name} is only {heights[reference] / LSB:.3f} LSB high")
         scaled = areas[reference] * heights[mid] / heights[reference]
         net.append(areas[mid] - scaled)
         record.lines.append(f"glitch: mid-scale {name} net area {net[-1] * 1e12:+.3f} pV*s")
     largest, _ = worst(net)
-    return {"area_pvs": largest * 1e12}
+    return {"area_pvs": largest * 1e12, **figures}
 
 
 MEASUREMENTS = {"carry": carry, "settle": settle, "glitch": glitch}

@@ -20,8 +20,9 @@ SEQUENCES = {
     "power": ([0, 1023] * 12, 1, 0),
 }
 
-# Full-scale steps near the start, then 1023 held through the refresh at slot 512
-SETTLE_CHANGES = [(0, 0), (3, 1023), (7, 0), (11, 1023)]
+# Full-scale steps near the start, 1023 held through the refresh at slot 512,
+# then 0 held through the refresh at slot 1024
+SETTLE_CHANGES = [(0, 0), (3, 1023), (7, 0), (11, 1023), (549, 0)]
 
 
 def changes_for(name):

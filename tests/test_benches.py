@@ -101,9 +101,10 @@ def test_carry_rejects_a_truncated_record():
 
 # Settle
 
-def settle_record(tau_up=15e-9, tau_down=15e-9, refresh_offset=0.0, tau_refresh=10e-9):
-    slots = dict(changes_for("settle"))
-    assert slots == {0: 0, 3: 1023, 7: 0, 11: 1023}
+def settle_record(tau_up=15e-9, tau_down=15e-9, refresh_offset=0.0, tau_refresh=10e-9,
+                  second_offset=0.0, kicks=(0.0, 0.0), tau_common=100e-9, slots=1050):
+    """Differential output and common mode of the settle sequence."""
+    assert dict(changes_for("settle")) == {0: 0, 3: 1023, 7: 0, 11: 1023, 549: 0}
     changes = [
         (SLOT0 + 1 * SLOT, ideal(0), 10e-9),
         (SLOT0 + 4 * SLOT, ideal(1023), tau_up),
@@ -111,15 +112,21 @@ def settle_record(tau_up=15e-9, tau_down=15e-9, refresh_offset=0.0, tau_refresh=
         (SLOT0 + 12 * SLOT, ideal(1023), tau_up),
         (SLOT0 + 512 * SLOT, 0.0, 20e-9),
         (SLOT0 + 513 * SLOT, ideal(1023) + refresh_offset * LSB, tau_refresh),
+        (SLOT0 + 550 * SLOT, ideal(0) + refresh_offset * LSB, 15e-9),
+        (SLOT0 + 1024 * SLOT, 0.0, 20e-9),
+        (SLOT0 + 1025 * SLOT, ideal(0) + (refresh_offset + second_offset) * LSB, tau_refresh),
     ]
-    t, v = response(changes, SLOT0 + 518.5 * SLOT, start=SLOT0 - 100e-9)
-    return Record(time=t, differential=v, slot0=SLOT0)
+    t, v = response(changes, SLOT0 + slots * SLOT, start=SLOT0 - 100e-9)
+    common = np.full_like(t, 1.65)
+    for slot, kick in zip((512, 1024), kicks):
+        age = t - (SLOT0 + slot * SLOT)
+        common += np.where(age > 0, kick * np.exp(-np.clip(age, 0.0, None) / tau_common), 0.0)
+    return Record(time=t, differential=v, slot0=SLOT0, common=common)
 
 
 def test_settle_of_an_exponential():
     expected = 15e-9 * math.log(2 * ideal(1023) / (0.5 * LSB)) * 1e9
-    figures = settle(settle_record())
-    assert figures["step_ns"] == pytest.approx(expected, abs=1.0)
+    assert settle(settle_record())["step_ns"] == pytest.approx(expected, abs=1.0)
 
 
 def test_settle_picks_the_slower_step_in_both_orders():
@@ -131,14 +138,61 @@ def test_settle_picks_the_slower_step_in_both_orders():
 def test_settle_of_the_refresh_against_the_value_before_it():
     # Rising from 0 V towards 0.2 LSB above the old value, it enters the band 0.7 LSB below that
     expected = 10e-9 * math.log(ideal(1023) / (0.7 * LSB)) * 1e9
-    figures = settle(settle_record(refresh_offset=0.2))
-    assert figures["refresh_ns"] == pytest.approx(expected, abs=1.0)
+    assert settle(settle_record(refresh_offset=0.2))["refresh_ns"] == pytest.approx(expected, abs=1.0)
 
 
 def test_settle_gives_no_refresh_figure_when_the_value_moved():
     figures = settle(settle_record(refresh_offset=0.8))
     assert "refresh_ns" not in figures
     assert "step_ns" in figures
+    assert figures["refresh_jump_lsb"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_settle_jump_of_a_clean_refresh_is_zero():
+    assert settle(settle_record())["refresh_jump_lsb"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_settle_jump_reports_a_known_value_of_either_sign():
+    assert settle(settle_record(refresh_offset=0.27))["refresh_jump_lsb"] == pytest.approx(0.27, abs=1e-3)
+    assert settle(settle_record(second_offset=-0.13))["refresh_jump_lsb"] == pytest.approx(0.13, abs=1e-3)
+
+
+def test_settle_jump_picks_the_worst_refresh_in_both_orders():
+    # The second refresh starts from the offset that the first one stored
+    first = settle(settle_record(refresh_offset=0.05, second_offset=-0.3))
+    second = settle(settle_record(refresh_offset=-0.3, second_offset=0.35))
+    assert first["refresh_jump_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert second["refresh_jump_lsb"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_settle_logs_the_common_mode_recovery():
+    # An 18 mV kick decaying with 1.2 us is within 1 mV after 1.2 us * ln(18)
+    record = settle_record(kicks=(18e-3, -4e-3), tau_common=1.2e-6)
+    settle(record)
+    lines = [line for line in record.lines if "common mode" in line]
+    assert lines[0].startswith("settle: code 1023 common mode kicked +18.00 mV")
+    assert lines[1].startswith("settle: code 0 common mode kicked -4.00 mV")
+    times = [float(line.split("within 1 mV ")[1].split(" ns")[0]) for line in lines]
+    assert times[0] == pytest.approx(1.2e3 * math.log(18), abs=5)
+    assert times[1] == pytest.approx(1.2e3 * math.log(4), abs=5)
+
+
+def test_settle_logs_a_common_mode_that_has_not_recovered():
+    record = settle_record(kicks=(18e-3, 0.0), tau_common=5e-6)
+    settle(record)
+    assert any("still" in line for line in record.lines if "code 1023 common mode" in line)
+
+
+def test_settle_rejects_a_record_without_common_mode():
+    record = settle_record()
+    record.common = None
+    with pytest.raises(WaveformError):
+        settle(record)
+
+
+def test_settle_rejects_a_record_that_ends_before_the_second_refresh():
+    with pytest.raises(WaveformError):
+        settle(settle_record(slots=1026))
 
 
 # Glitch
@@ -178,6 +232,20 @@ def test_glitch_scales_the_reference_to_the_mid_scale_height():
     # A mid-scale step 1.5 LSB high settles with 1.5 times the area of the one-LSB step
     values = [ideal(511), ideal(511) + 1.5 * LSB, ideal(511) + 2.5 * LSB, ideal(511) + 1.5 * LSB, ideal(511)]
     assert glitch(glitch_record(heights=values))["area_pvs"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_glitch_prints_the_raw_areas_with_their_sign():
+    figures = glitch(glitch_record(pulses=[(1, 3e-12), (4, -7e-12)]))
+    clean = glitch(glitch_record())
+    assert figures["raw_up_pvs"] - clean["raw_up_pvs"] == pytest.approx(3.0, rel=0.02)
+    assert figures["raw_down_pvs"] - clean["raw_down_pvs"] == pytest.approx(-7.0, rel=0.02)
+
+
+def test_glitch_raw_area_includes_the_settling_that_the_net_area_removes():
+    # A clean one-LSB step settling with 10 ns has an area of LSB * 10 ns
+    figures = glitch(glitch_record())
+    assert figures["raw_up_pvs"] == pytest.approx(-LSB * 10e-9 * 1e12, rel=0.02)
+    assert figures["raw_down_pvs"] == pytest.approx(LSB * 10e-9 * 1e12, rel=0.02)
 
 
 def test_glitch_rejects_a_missing_reference_step():
@@ -234,6 +302,15 @@ def test_main_fails_on_a_missing_file(tmp_path, capsys):
 def test_main_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "settle.dat").write_text("time v(outp) v(outn) v(refresh)\n0 1 2 x\n")
     assert benches.main(["settle", str(tmp_path)]) == 1
+
+
+def test_main_prints_the_settle_figures(tmp_path, capsys):
+    record = settle_record(refresh_offset=0.1, second_offset=-0.2)
+    write_record(tmp_path / "settle.dat", record, refresh_of(record))
+    assert benches.main(["settle", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(printed) == {"step_ns", "refresh_ns", "refresh_jump_lsb"}
+    assert float(printed["refresh_jump_lsb"]) == pytest.approx(0.2, abs=2e-3)
 
 
 def test_main_prints_the_figure(tmp_path, capsys):
