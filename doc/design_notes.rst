@@ -112,3 +112,102 @@ back in series with each circuit's AVDD ramp ran to the end, as it had in two
 earlier whole runs, and the bench keeps that form. Only the order of the
 source elements differed, so the failure lies in the time-step control, not in
 the circuit.
+
+Stored error from the reset switch's well
+-----------------------------------------
+At ff_hot code 1023 read 0.998043 V after the start-up reset and 0.998572 V
+after the refresh at slot 512, a jump of +0.271 LSB
+(``signoff sim signoff/olodac.toml settle --corner ff_hot``, before the
+fix). The summing nodes, the middle nodes and the output common mode were
+equal on both sides when the switches opened, and the output was flat over
+the whole hold, so the error was stored after the opening. Each code step
+kicks one summing node about 0.3 V above vcm before the OTA pulls it back
+(0.55 V apart when code 1023 is re-applied after the refresh). The PMOS of
+the summing-node transmission gate had its well on the middle node, which
+sits at vcm while the switch is open, so its drain junction was forward
+biased during each kick. At 125 C this lost enough charge to store about
+0.27 mV on the side that was kicked, and the side depends on the direction
+of the first step after the reset. The PMOS was removed. An NMOS of twice
+the width passes the 1.65 V reset level alone, and its junction to the
+substrate stays reverse biased for any kick. With the common-mode fix
+below, the settle bench at ff_hot now reads 0.998591 V before and
+0.998570 V after the refresh at code 1023 (-0.010 LSB), and -0.998572 V and
+-0.998570 V at code 0 (+0.001 LSB).
+
+Two logic instances in one deck
+-------------------------------
+A settle deck with a second whole circuit and a second copy of the logic
+stopped at once with "This VVP simulation has already run and can not be
+reused": the Icarus shim of ngspice runs one simulation of a compiled
+design for each process. The settle testbench runs one circuit instead and
+holds code 0 through a second refresh at slot 1024.
+
+Slow common-mode doublet
+------------------------
+The common mode recovered from power-up, from a refresh and from a
+full-scale step with a time constant of about 1.2 us. The CMFB averaged the
+outputs with 6.5 MOhm and 0.1 pF per side onto its sense node, which also
+carried about 0.1 pF of the sense pair's gate and about 0.2 pF of the rhigh
+resistors' own substrate capacitance. Above the RC corner the sense node
+followed only 0.38 of the common mode (block AC simulation at tt), against
+1 at DC, and the rest came back through the resistors.
+
+The sense is now a compensated divider from the outputs to VSS: a second
+pair of the same resistors from sense to VSS, 0.4 pF from each output and
+about 0.2 pF from sense to VSS, so that the resistive and capacitive ratios
+are both 1/2 once the parasitics are counted. Its transfer is flat within
+0.6 % at tt, 4.4 % at ff_hot and 2.6 % at ss_cold from 10 kHz to 10 MHz.
+The pair compares the sense with a replica divider from vcm, so vcm and the
+output common mode reach it alike at every frequency. Each output still
+sees 6.5 MOhm to a node that is quiet for the differential signal, so the
+OTA's DC gain is unchanged. The sense node sits at 0.83 V, which leaves no
+room for the NMOS pair and its tail, so the pair is PMOS and feeds the output
+diode directly, with one stage less in the common-mode loop.
+
+Two earlier forms of the fix failed:
+
+- The divider to vcm with the NMOS pair kept the sense at 1.65 V, but vcm
+  reached the sense through the resistors alone. After power-up the common
+  mode then followed vcm with a 2.5 us lag, and
+  ``signoff sim signoff/olodac.toml function --corner tt`` found
+  1.724 V at the first code and printed no figure.
+- The PMOS pair with 20 um devices and an uncompensated reference divider
+  had a quarter of the common-mode gain of the old circuit. The same run read
+  1.617 V, still rising with a time constant of about 3 us, from the
+  reference divider's own substrate capacitance.
+
+The final pair is 60 um wide for a gain of 0.46 V at cmc per volt of output
+common mode (block simulation at tt, 1.26 in the old circuit). The OTA's
+sinks need less controlled current at balance than the nominal 14 Iref,
+and with this lower gain that offset the output common mode, so the CMFB's
+tail is cut by 5 %. With the full tail and the replica divider the same
+run read 1.633 V at tt and 1.643 V at ss_cold, and without the replica 1.621 V at
+ff_hot. A cut of 8 % gave 1.661 V at tt and 1.660 V at ff_hot.
+
+The settle bench now logs the common mode after each refresh. The kick is
+the largest deviation during the refresh slot, while the outputs are tied to
+the summing nodes, and the recovery time runs from the start of the slot
+until the common mode stays within 1 mV of its value before the refresh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kick, code 1023 / code 0
+     - Within 1 mV, code 1023 / code 0
+   * - tt
+     - +35.3 mV / +35.2 mV
+     - 375 ns / 375 ns
+   * - ss_cold
+     - +65.8 mV / +65.7 mV
+     - 387 ns / 395 ns
+   * - ff_hot
+     - -31.5 mV / -31.5 mV
+     - 363 ns / 360 ns
+
+These come from ``signoff sim signoff/olodac.toml settle --corner CORNER``
+on the schematic. Read the same way, the old circuit's settle run at ff_hot
+kicked +69.5 mV and was within 1 mV after 435 ns, but it took 1165 ns to
+come within 0.1 mV, where the new circuit takes 453 ns. The part of the
+recovery that remains is the reset transient itself and the re-application
+of the code at the end of the slot, not a slow tail.

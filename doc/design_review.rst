@@ -98,3 +98,36 @@ table says. No limit was eased.
      - 25 x 25 positions at a pitch of 6.56 um or more, about 165 um square.
      - DRC of the drawn core, not built yet and listed as open. The
        schematic already holds 526 active units and 99 dummies.
+   * - R11
+     - Code 1023 read 0.27 LSB higher after the refresh at slot 512 than
+       after the start-up reset at ff_hot, and at ss with 125 C. Each code
+       step kicks a summing node 0.3 V above vcm, which forward-biased the
+       drain junction of the summing-node PMOS switch, whose well was on the
+       middle node. settle.refresh_ns only asked for 0.5 LSB.
+     - medium
+     - The summing-node switch is an NMOS alone. The settle bench holds
+       code 0 through a second refresh at slot 1024 and prints the jump at
+       each refresh.
+     - ``settle.refresh_jump_lsb`` at most 0.1 LSB at every corner, a
+       project row.
+   * - R14
+     - The raw mid-scale glitch areas are -28.3 (ss_cold), -20.9 (tt) and
+       -15.3 (ff_hot) pV s, and the net figure subtracts the 1-LSB step's
+       own area, so a disturbance common to every update cancels.
+     - low
+     - The raw areas are printed beside the net figure, and both are
+       defined in the testbench guide. The limit applies to the net figure,
+       as the architecture defines it.
+     - ``glitch.raw_up_pvs`` and ``glitch.raw_down_pvs``, printed without a
+       row, beside ``glitch.area_pvs``.
+   * - R16
+     - The output common mode recovered with a time constant of about
+       1.2 us after power-up, a refresh or a full-scale step, with a kick of
+       about 18 mV at each refresh. The 0.1 pF sense capacitors were small
+       beside the parasitic capacitance of the sense node.
+     - medium
+     - The CMFB senses through a compensated divider to VSS with a PMOS
+       pair against half of vcm, so the sense follows the common mode at
+       every frequency.
+     - The common-mode kick and recovery time after each refresh, logged by
+       the settle bench at every corner. ``stability.cm_pm_deg``.
