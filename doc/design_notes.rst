@@ -160,7 +160,9 @@ are both 1/2 once the parasitics are counted. Its transfer is flat within
 The pair compares the sense with a replica divider from vcm, so vcm and the
 output common mode reach it alike at every frequency. Each output still
 sees 6.5 MOhm to a node that is quiet for the differential signal, so the
-OTA's DC gain is unchanged. The sense node sits at 0.83 V, which leaves no
+OTA's DC gain is unchanged: 76.0 dB at tt, 76.5 dB at ss_cold and 73.5 dB
+at ff_hot with the outputs at 1.15 V and 2.15 V (block simulation of the
+OTA, CMFB and bias cells). The sense node sits at 0.83 V, which leaves no
 room for the NMOS pair and its tail, so the pair is PMOS and feeds the output
 diode directly, with one stage less in the common-mode loop.
 
@@ -211,3 +213,18 @@ kicked +69.5 mV and was within 1 mV after 435 ns, but it took 1165 ns to
 come within 0.1 mV, where the new circuit takes 453 ns. The part of the
 recovery that remains is the reset transient itself and the re-application
 of the code at the end of the slot, not a slow tail.
+
+Common mode under mismatch
+--------------------------
+The two mismatch samples of
+``signoff sim signoff/olodac.toml psrr --corner tt --samples 2`` held the
+output common mode between 1.623 V and 1.684 V over their three codes, where
+the nominal circuit holds 1.650 V. The output_cm row runs without mismatch
+and does not see this. Two causes add up. Both CMFB dividers carry current at
+balance, so their resistor-ratio mismatch moves the common mode by the ratio
+error times 1.65 V. The OTA's current imbalance is divided by a common-mode
+gain that is now about half of the old one. A scratch copy with the bottom of
+both dividers returned to vcm, which keeps the compensation and leaves no
+current in the resistors at balance, and with the old 40 um NMOS pair, gave
+1.630 V to 1.670 V in the same run. The remaining spread needs more
+common-mode gain. Neither change is part of the circuit yet.
