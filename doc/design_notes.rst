@@ -223,7 +223,7 @@ the nominal circuit holds 1.650 V. The output_cm row runs without mismatch
 and does not see this. Two causes add up. Both CMFB dividers carry current at
 balance, so their resistor-ratio mismatch moves the common mode by the ratio
 error times 1.65 V. The OTA's current imbalance is divided by a common-mode
-gain that is now about half of the old one. A scratch copy with the bottom of
+gain that is now about a third of the old one. A scratch copy with the bottom of
 both dividers returned to vcm, which keeps the compensation and leaves no
 current in the resistors at balance, and with the old 40 um NMOS pair, gave
 1.630 V to 1.670 V in the same run. The remaining spread needs more
