@@ -98,8 +98,53 @@ table says. No limit was eased.
      - 526 active units do not fit the 484 positions inside a 24 x 24 ring.
      - low
      - 25 x 25 positions at a pitch of 6.56 um or more, about 165 um square.
-     - DRC of the drawn core, not built yet and listed as open. The
-       schematic already holds 526 active units and 99 dummies.
+     - DRC of the drawn core in ``signoff/dac_core.toml``, zero errors. The
+       array is drawn at 6.6 um by 9.0 um, which leaves room for the Metal3
+       drive tracks of each row, and its area is reported as
+       ``dac_core.area_um2``.
+   * - R11
+     - Code 1023 read 0.27 LSB higher after the refresh at slot 512 than
+       after the start-up reset at ff_hot, and at ss with 125 C. Each code
+       step kicks a summing node 0.3 V above vcm, which forward-biased the
+       drain junction of the summing-node PMOS switch, whose well was on the
+       middle node. settle.refresh_ns only asked for 0.5 LSB.
+     - medium
+     - The summing-node switch is an NMOS alone. The settle bench holds
+       code 0 through a second refresh at slot 1024 and prints the jump at
+       each refresh.
+     - ``settle.refresh_jump_lsb`` at most 0.1 LSB at every corner, a
+       project row.
+   * - R12
+     - The array generator's bridge size was a literal, right only for the
+       estimated Cx = 6 fF and Cc = 0.3 fF. Every carry moves 0.24 LSB per fF
+       of Cc and 0.034 LSB per fF of Cx.
+     - medium
+     - The generator sizes the bridge as Cu + Cx/7 - Cc from the Cx and Cc
+       of the extracted core (13.4 fF and 0.49 fF), draws it 4.115 um square,
+       and fails when the residual at the bridge carry would exceed 0.1 LSB.
+     - ``tests/test_gen_dac_core.py``, and ``weights.carry_error_lsb`` on the
+       extracted core at every corner, which includes the bridge carry.
+   * - R13
+     - One LSB is Cu/8 = 3.08 fF on a summing node, so 0.5 fF of unmatched
+       coupling from one drive line uses the last of the carry budget. The
+       schematic carried drive-line loads to VSS only.
+     - medium
+     - Every unit has the same bottom-plate stub down to its line's Metal3
+       track under a Metal4 VSS plane, so coupling into the summing node
+       scales with the line's units (0.51 fF a unit in the extraction), and
+       a Metal5 VSS strip separates b2 from the bridge.
+     - ``weights.carry_error_lsb`` at most 0.1 LSB at every corner, a row of
+       ``signoff/dac_core.toml`` on the extracted core.
+   * - R14
+     - The raw mid-scale glitch areas are -28.3 (ss_cold), -20.9 (tt) and
+       -15.3 (ff_hot) pV s, and the net figure subtracts the 1-LSB step's
+       own area, so a disturbance common to every update cancels.
+     - low
+     - The raw areas are printed beside the net figure, and both are
+       defined in the testbench guide. The limit applies to the net figure,
+       as the architecture defines it.
+     - ``glitch.raw_up_pvs`` and ``glitch.raw_down_pvs``, printed without a
+       row, beside ``glitch.area_pvs``.
    * - R15
      - 100 us AVDD ramp with 100 mV peak-to-peak of 1 MHz ripple. bias_ok
        comes from a slowly rising node through a minimum inverter with no
@@ -115,3 +160,14 @@ table says. No limit was eased.
      - ``brownout.time_us`` and ``brownout.ready_rises`` at every corner,
        whole circuit with AVDD at 1.5 V for 5 us. ``startup.time_us`` with
        the AVDD at which bias_ok rose, at ramps of 1 us and 100 us.
+   * - R16
+     - The output common mode recovered with a time constant of about
+       1.2 us after power-up, a refresh or a full-scale step, with a kick of
+       about 18 mV at each refresh. The 0.1 pF sense capacitors were small
+       beside the parasitic capacitance of the sense node.
+     - medium
+     - The CMFB senses through a compensated divider to VSS with a PMOS
+       pair against half of vcm, so the sense follows the common mode at
+       every frequency.
+     - The common-mode kick and recovery time after each refresh, logged by
+       the settle bench at every corner. ``stability.cm_pm_deg``.
