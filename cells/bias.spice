@@ -54,6 +54,7 @@ xp_trig_fb trig_p detect_b vss avdd sg13_hv_pmos w=1u l=0.4u ; puts the falling 
 xn_trig1 trig_n detect vss vss sg13_hv_nmos w=2u l=0.45u ; wide, so the rising trip stays near 1.25 V
 xn_trig2 detect_b detect trig_n vss sg13_hv_nmos w=2u l=0.45u ; wide, as above
 xn_trig_fb trig_n detect_b avdd vss sg13_hv_nmos w=0.5u l=1u ; weak, a higher trip would miss the reset release at ss_cold
+xc_trig detect_b vss cap_cmim w=5u l=5u ; 40 fF slows the regenerative edge, which stopped ngspice on some mismatch samples
 
 * supply divider, units of about 74 kOhm for 1.9 uA at 3.3 V
 * 9 of 24 units put vref on sense at 2.67 V. With supply_b high the bottom unit is
