@@ -294,3 +294,14 @@ both dividers returned to vcm, which keeps the compensation and leaves no
 current in the resistors at balance, and with the old 40 um NMOS pair, gave
 1.630 V to 1.670 V in the same run. The remaining spread needs more
 common-mode gain. Neither change is part of the circuit yet.
+
+Schmitt edge and the time step
+------------------------------
+With the extracted core and the new CMFB, three of eight psrr mismatch
+samples at tt stopped with "timestep too small" about 0.36 us in, at the AVDD
+source's inductor node and at the current flag's Schmitt trigger, which flips
+there. The trigger's output had only gate capacitance, so its regenerative edge
+was too sharp for the solver. 40 fF of cap_cmim on the trigger's output slows
+the edge, and the psrr run with 8 samples at tt, ss_cold and ff_hot
+(``signoff sim signoff/olodac.toml psrr --samples 8``, extracted core) then ran
+through with every sample alive, worst 58.2 dB at ss_cold sample 4.

@@ -353,8 +353,8 @@ def inverter(cell, x0, units):
     return x0 + 0.07 + FINGER * (units - 1 + units % 2) + 0.36
 
 
-def driver_cell(units):
-    cell = layout.create_cell(f"dac_core_driver_{units}")
+def driver_cell(units, width):
+    cell = layout.create_cell(f"dac_core_driver_{units}_{round(width * 100)}")
     pre_out = inverter(cell, 0.0, units)
     drv_out = inverter(cell, DRIVER_X, units)
 
@@ -363,7 +363,6 @@ def driver_cell(units):
     box("m2", -1.6, 0.5, -0.23, 0.9, cell)
     box("m2", pre_out, 0.5, DRIVER_X - 0.23, 1.2, cell)
     via1(DRIVER_X - 0.42, 0.7, cell)
-    width = 0.5 * units
     rhigh_y = 0.7 - width / 2
     place("rhigh", {"w": width * 1e-6, "l": 20e-6}, RHIGH_X, rhigh_y, rotation=90, cell=cell)
     box("v1", RHIGH_X - 20.375, 0.605, RHIGH_X - 20.185, 0.795, cell)
@@ -397,12 +396,13 @@ def draw_drivers(tracks):
     right = (N - 1) * PX + UNIT
     for side in "pn":
         for k, name, units, behind in gen.LINES:
-            if units not in cells:
-                cells[units] = driver_cell(units)
+            width = gen.resistor_width_um(side, k)
+            if (units, width) not in cells:
+                cells[(units, width)] = driver_cell(units, width)
             x, y = driver_origin(side, k)
             mirror = side == "n"
             trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)
-            top.insert(db.DCellInstArray(cells[units].cell_index(), trans))
+            top.insert(db.DCellInstArray(cells[(units, width)].cell_index(), trans))
             sign = -1 if mirror else 1
             xr = x + sign * (RHIGH_X + 0.28)
             net = f"bot_{side}{k}"

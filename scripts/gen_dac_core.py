@@ -41,6 +41,19 @@ EXTRACTED_FF = {
 }
 
 
+# Parasitic capacitance of each bottom-plate line in fF (plates, tracks and
+# coupling to other lines), read with --extracted from the same extraction as
+# the far node
+LINE_WIRE_FF = {
+    "p": [103.0, 120.4, 118.7, 116.5, 103.0, 105.2, 118.8, 118.7, 119.0, 106.9, 113.1, 129.3, 129.2, 129.6, 117.0, 98.0, 88.6, 44.8, 54.2, 54.9, 46.9],
+    "n": [115.2, 122.4, 126.0, 118.5, 114.6, 116.2, 118.2, 117.7, 117.9, 115.0, 122.5, 128.2, 128.3, 128.4, 125.2, 96.9, 85.4, 42.3, 55.0, 56.7, 48.9],
+}
+
+# Driver resistor of 0.5 um of rhigh width per unit at the thermometer lines' load per unit
+RESISTOR_UM_PER_UNIT = 0.5
+MAX_RC_SPREAD = 0.05
+
+
 def mim_ff(side_um):
     return CAP_AREA_FF_UM2 * side_um**2 + CAP_PERIMETER_FF_UM * 4 * side_um
 
@@ -69,20 +82,84 @@ def bridge_side_um(side):
     return side_for(bridge_target_ff(values["cx"], values["cc"]))
 
 
+def line_load_ff(side, k, wire_ff):
+    """Load that line k's driver resistor charges, in fF.
+
+    A line behind the bridge sees its units in series with the rest of the far node.
+    """
+    _, _, units, behind = LINES[k]
+    plates = units * mim_ff(UNIT_SIDE_UM)
+    if behind:
+        values = EXTRACTED_FF[side]
+        far_total = FAR_UNITS * mim_ff(UNIT_SIDE_UM) + mim_ff(bridge_side_um(side)) + values["cx"] + values["cc"]
+        plates *= (far_total - plates) / far_total
+    return plates + wire_ff
+
+
+def reference_load_ff(wire):
+    """Load per unit of the thermometer lines, averaged over both sides."""
+    loads = [line_load_ff(side, k, wire[side][k]) / 8 for side in "pn" for k in range(15)]
+    return sum(loads) / len(loads)
+
+
+def resistor_width_um(side, k, wire=None):
+    """rhigh width that gives line k the same RC as every other line, on a 0.01 um grid."""
+    wire = wire or LINE_WIRE_FF
+    width = RESISTOR_UM_PER_UNIT * line_load_ff(side, k, wire[side][k]) / reference_load_ff(wire)
+    return round(width, 2)
+
+
+def read_line_wire(path):
+    """Parasitic capacitance of every bottom-plate line from an extracted netlist, in fF."""
+    found = {side: [0.0] * len(LINES) for side in "pn"}
+    counts = {side: [0] * len(LINES) for side in "pn"}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0][0].upper() != "C" or len(fields) < 4:
+                continue
+            value = parse_farads(fields[3], path, line)
+            for node in {fields[1], fields[2]}:
+                if node.startswith("bot_") and node[4] in "pn" and node[5:].isdigit():
+                    found[node[4]][int(node[5:])] += value * 1e15
+                    counts[node[4]][int(node[5:])] += 1
+    for side in "pn":
+        for k in range(len(LINES)):
+            if counts[side][k] == 0:
+                raise ValueError(f"{path}: no parasitic capacitor on bot_{side}{k}")
+    return found
+
+
+def check_resistors(wire, source):
+    """Compare each line's RC with the drawn widths against the reference."""
+    worst = 0.0
+    for side in "pn":
+        for k in range(len(LINES)):
+            wanted = RESISTOR_UM_PER_UNIT * line_load_ff(side, k, wire[side][k]) / reference_load_ff(wire)
+            spread = wanted / resistor_width_um(side, k) - 1
+            worst = max(worst, abs(spread))
+    print(f"gen_dac_core: line RC, {source}: worst spread {worst * 100:.1f} %", file=sys.stderr)
+    return worst <= MAX_RC_SPREAD
+
+
+def parse_farads(text, path, line):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+    text = text.lower()
+    try:
+        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+    except ValueError:
+        raise ValueError(f"{path}: unreadable capacitor line: {line.strip()}")
+
+
 def read_far_node(path):
     """Cx and Cc of both far nodes from an extracted netlist, in fF."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
     found = {side: {"cx": 0.0, "cc": 0.0, "caps": 0} for side in "pn"}
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields or fields[0][0].upper() != "C" or len(fields) < 4:
                 continue
-            text = fields[3].lower()
-            try:
-                value = float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-            except ValueError:
-                raise ValueError(f"{path}: unreadable capacitor line: {line.strip()}")
+            value = parse_farads(fields[3], path, line)
             for side in "pn":
                 nodes = {fields[1], fields[2]}
                 if f"far_{side}" not in nodes or nodes == {f"far_{side}"}:
@@ -122,7 +199,7 @@ def side_lines(side):
     for k, name, units, _ in LINES:
         wn = 0.3 * units
         wp = 0.6 * units
-        wr = 0.5 * units
+        wr = resistor_width_um(side, k)
         din = f"drive_{side}{k}"
         pre = f"pre_{side}{k}"
         drv = f"drv_{side}{k}"
@@ -141,7 +218,7 @@ def side_lines(side):
         out.append(f"XMDP_{side}{k} {drv} {pre} vref vref sg13_lv_pmos w={wp:.2f}u l=0.13u ng={units}")
         out.append(
             f"XRD_{side}{k} {drv} {bot} vss rhigh w={wr:.2f}u l=20u"
-            + note("108 kOhm per unit width, about 3 ns with its plates")
+            + note("width set by the line's extracted load, so that every line has the same RC")
         )
 
     out.append("")
@@ -202,6 +279,8 @@ def main():
     args = parser.parse_args()
 
     # Check the drawn bridges against the committed far node, and against an extraction if given
+    if not check_resistors(LINE_WIRE_FF, "committed values"):
+        sys.exit(f"gen_dac_core: line RC spread over {MAX_RC_SPREAD * 100:g} % for the committed loads")
     if not check_bridges(EXTRACTED_FF, "committed values"):
         sys.exit(f"gen_dac_core: bridge residual over {MAX_RESIDUAL_LSB} LSB for the committed far node")
     if args.extracted:
@@ -213,6 +292,15 @@ def main():
             sys.exit(
                 f"gen_dac_core: the bridges drawn leave over {MAX_RESIDUAL_LSB} LSB at the bridge carry with "
                 f"the far node of {args.extracted}; update EXTRACTED_FF and redraw"
+            )
+        try:
+            wire = read_line_wire(args.extracted)
+        except (OSError, ValueError) as error:
+            sys.exit(f"gen_dac_core: {error}")
+        if not check_resistors(wire, args.extracted):
+            sys.exit(
+                f"gen_dac_core: the drawn driver resistors leave over {MAX_RC_SPREAD * 100:g} % of RC spread with "
+                f"the line loads of {args.extracted}; update LINE_WIRE_FF and redraw"
             )
     text = netlist()
     with open(args.output, "w") as handle:
