@@ -305,3 +305,34 @@ was too sharp for the solver. 40 fF of cap_cmim on the trigger's output slows
 the edge, and the psrr run with 8 samples at tt, ss_cold and ff_hot
 (``signoff sim signoff/olodac.toml psrr --samples 8``, extracted core) then ran
 through with every sample alive, worst 58.2 dB at ss_cold sample 4.
+
+Glitch on the drawn core
+------------------------
+On the extracted array the mid-scale glitch rose from 13.5 pV s (schematic,
+ss_cold) to 276 pV s (``signoff sim signoff/olodac.toml glitch --corner
+ss_cold``, raw area +234 pV s). Every driver resistor had been sized for its
+plates alone, but the drawn lines carry 14 to 16 fF of wiring a unit on the
+thermometer lines and up to 45 fF a unit on b4, b3 and b0, so the binary lines
+were up to 1.8 times slower than an element. The generator now sizes each
+line's rhigh width from the extracted load of that line (``LINE_WIRE_FF``,
+read with ``--extracted``), with the lines behind the bridge taken in series
+with the rest of the far node, and fails when the drawn widths leave more than
+5 % of RC spread. That gave 104 pV s at ss_cold.
+
+The Cf plate tracks ran beside the b5 and b0 tracks and trunks, with up to
+33 fF of coupling from a drive line into the output node. Each Cf track now
+has a VSS track beside it, and a VSS trunk stands between the Cf trunk and the
+drive-line trunks, which leaves at most 2.6 fF. With the resistors sized again
+for the new loads the glitch is 51.5 pV s at ss_cold, 29.8 pV s at tt and
+13.4 pV s at ff_hot (``signoff sim ... glitch`` at each corner, extracted
+array), so the row stays open after these three attempts.
+
+The weights bench shows where the rest comes from. Its charge arrives at the
+summing node with a mean delay of 8.7 ns for an element at ss_cold, 9.1 ns for
+b5 and 9.3 ns for b3, but 6.8 ns for b4 and 7.4, 5.6 and 5.5 ns for b2, b1 and
+b0 behind the bridge. Each of these lines is coupled to its neighbours' tracks
+(b4 by 53 fF to the tracks of elements 1 to 3 in its row, and the far lines to
+one another), so part of its charge reaches the summing node through a
+neighbour's plates ahead of its own RC. The weighted skew, about 26 LSB ns,
+accounts for the figure. Spacing or shielding the b4 and far-line tracks is
+the next step.

@@ -36,6 +36,8 @@ TRACK_Y0 = -0.4
 TRACK_PITCH = 0.6
 STUB_X = -0.4
 TRUNK_PITCH = 0.7
+CF_SLOT = 8
+CF_TRUNK = 23
 END_STUB = PX - 3.78 - 1.64
 SHIELD_Y = (3.89 + PY + 0.11) / 2
 GAP_MID = PY / 2 + 2.0
@@ -268,7 +270,7 @@ def draw_bottom_plates(grid):
         for net in nets:
             side = net.split("_")[1][0]
             used = {s for n, s in slots.items() if n.split("_")[1][0] == side}
-            slots[net] = min(set(range(9)) - used)
+            slots[net] = CF_SLOT if net.startswith("cf_") else min(set(range(CF_SLOT - 1)) - used)
         for net in nets:
             _, y0 = unit_origin(0, j)
             y = y0 + TRACK_Y0 + slots[net] * TRACK_PITCH
@@ -279,6 +281,8 @@ def draw_bottom_plates(grid):
                 x1, x2 = unit_origin(min(cols), j)[0] + STUB_X, trunk_x(net)
             box("m3", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
             via2(trunk_x(net), y)
+            if net.startswith("cf_"):
+                shield_cf_track(net, j, x1, x2, y - TRACK_PITCH)
             tracks.setdefault(net, []).append(y)
             for i in cols:
                 x = unit_origin(i, j)[0] + STUB_X
@@ -305,9 +309,23 @@ def draw_bottom_plates(grid):
     return tracks
 
 
+# VSS track between each Cf track and the drive-line tracks of its row, tied to
+# the plane between the units, because a drive line that couples into the
+# output node moves it at every update and adds to the glitch
+def shield_cf_track(net, j, x1, x2, y):
+    x_trunk = trunk_x(net) + (TRUNK_PITCH if net.startswith("cf_p") else -TRUNK_PITCH)
+    x1, x2 = (x_trunk, x2) if net.startswith("cf_p") else (x1, x_trunk)
+    box("m3", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
+    via2(x_trunk, y)
+    for i in range(1, N - 1):
+        x = unit_origin(i, j)[0] + UNIT + (PX - UNIT) / 2
+        if x1 < x < x2:
+            via3(x, y)
+
+
 def trunk_x(net):
     side = net.split("_")[1][0]
-    index = 21 if net.startswith("cf_") else int(net.split("_")[1][1:])
+    index = CF_TRUNK if net.startswith("cf_") else int(net.split("_")[1][1:])
     if side == "p":
         return -9.0 - index * TRUNK_PITCH
     return (N - 1) * PX + UNIT + 9.0 + index * TRUNK_PITCH
@@ -478,6 +496,14 @@ def main():
     for net, ys in tracks.items():
         x = trunk_x(net)
         box("m2", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+
+    # VSS trunk between each Cf trunk and the drive-line trunks, tied to the VSS rail
+    rail = (N - 1) * PY + 5.9
+    for side, sign in (("p", 1), ("n", -1)):
+        x = trunk_x(f"cf_{side}") + sign * TRUNK_PITCH
+        box("m2", x - 0.15, min(tracks[f"cf_{side}"]) - TRACK_PITCH - 0.25, x + 0.15, rail + 0.25)
+        via2(x, rail)
+        via3(x, rail)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
     print(f"dac_core layout: wrote {GDS} in {time.time() - started:.1f} s")

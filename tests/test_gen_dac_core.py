@@ -90,3 +90,63 @@ def test_generator_writes_one_instance_per_unit(tmp_path):
     assert text.count("cap_cmim") == 625
     assert " m=" not in text
     assert "\nC" not in text
+
+
+def uniform_wire(per_unit):
+    units = [n for _, _, n, _ in gen.LINES]
+    return {side: [per_unit * n for n in units] for side in "pn"}
+
+
+def test_resistor_width_scales_with_load():
+    print("gen_dac_core: driver resistor widths against line loads")
+    wire = uniform_wire(15.0)
+    assert gen.resistor_width_um("p", 0, wire) == pytest.approx(4.0, abs=0.01)
+    assert gen.resistor_width_um("p", 15, wire) == pytest.approx(2.0, abs=0.01)
+    assert gen.resistor_width_um("n", 17, wire) == pytest.approx(0.5, abs=0.01)
+
+    # b3 with an extra unit's worth of plate and wire load needs twice the width
+    heavy = uniform_wire(15.0)
+    heavy["p"][17] += gen.mim_ff(gen.UNIT_SIDE_UM) + 15.0
+    assert gen.resistor_width_um("p", 17, heavy) == pytest.approx(1.0, abs=0.01)
+
+
+def test_far_lines_see_their_series_load():
+    print("gen_dac_core: a line behind the bridge sees less than its plates")
+    wire = uniform_wire(0.0)
+    assert gen.line_load_ff("p", 18, 0.0) < 4 * gen.mim_ff(gen.UNIT_SIDE_UM)
+    assert gen.line_load_ff("p", 15, 0.0) == pytest.approx(4 * gen.mim_ff(gen.UNIT_SIDE_UM))
+    assert gen.resistor_width_um("p", 18, wire) < gen.resistor_width_um("p", 15, wire)
+
+
+def test_resistor_check_catches_changed_loads():
+    print("gen_dac_core: RC spread check")
+    assert gen.check_resistors(gen.LINE_WIRE_FF, "committed")
+    changed = {side: list(values) for side, values in gen.LINE_WIRE_FF.items()}
+    changed["n"][16] *= 1.5
+    assert not gen.check_resistors(changed, "b4 loaded by half again")
+
+
+def test_line_wire_from_netlist(tmp_path):
+    print("gen_dac_core: line loads read from a netlist")
+    lines = [f"C{index} bot_{side}{k} vss {10 + k}f" for index, (side, k) in
+             enumerate((side, k) for side in "pn" for k in range(len(gen.LINES)))]
+    lines.append("Cx bot_p3 bot_p4 2f")
+    path = tmp_path / "lines.spice"
+    path.write_text("\n".join(lines) + "\n")
+    wire = gen.read_line_wire(path)
+    assert wire["p"][0] == pytest.approx(10.0)
+    assert wire["p"][3] == pytest.approx(15.0)
+    assert wire["p"][4] == pytest.approx(16.0)
+    assert wire["n"][20] == pytest.approx(30.0)
+
+
+def test_line_wire_missing_or_garbled(tmp_path):
+    path = tmp_path / "lines.spice"
+    path.write_text("C1 bot_p0 vss 10f\n")
+    with pytest.raises(ValueError, match="no parasitic capacitor on bot_p1"):
+        gen.read_line_wire(path)
+    path.write_text("C1 bot_p0 vss ten\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        gen.read_line_wire(path)
+    with pytest.raises(OSError):
+        gen.read_line_wire(tmp_path / "missing.spice")
