@@ -132,7 +132,9 @@ table says. No limit was eased.
      - Every unit has the same bottom-plate stub down to its line's Metal3
        track under a Metal4 VSS plane, so coupling into the summing node
        scales with the line's units (0.51 fF a unit in the extraction), and
-       a Metal5 VSS strip separates b2 from the bridge.
+       a Metal5 VSS strip separates b2 from the bridge. Each Cf track and
+       trunk has a VSS track or trunk beside it, so drive lines couple at
+       most 2.6 fF into the outputs.
      - ``weights.carry_error_lsb`` at most 0.1 LSB at every corner, a row of
        ``signoff/dac_core.toml`` on the extracted core.
    * - R14
