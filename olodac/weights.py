@@ -122,7 +122,8 @@ def main(argv: list[str] | None = None) -> int:
     for name, error in errors.items():
         print(f"weights: carry {name} error {error:+.4f} LSB")
     largest, where = worst(list(errors.values()))
-    print(f"weights: worst at {list(errors)[where]}, {largest:+.4f} LSB")
+    name = list(errors)[where]
+    print(f"weights: worst at {name}, {errors[name]:+.4f} LSB")
     print(f"carry_error_lsb = {abs(largest):.6g}")
     return 0
 

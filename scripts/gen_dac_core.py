@@ -113,16 +113,11 @@ def read_line_wire(path):
     """Parasitic capacitance of every bottom-plate line from an extracted netlist, in fF."""
     found = {side: [0.0] * len(LINES) for side in "pn"}
     counts = {side: [0] * len(LINES) for side in "pn"}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or fields[0][0].upper() != "C" or len(fields) < 4:
-                continue
-            value = parse_farads(fields[3], path, line)
-            for node in {fields[1], fields[2]}:
-                if node.startswith("bot_") and node[4] in "pn" and node[5:].isdigit():
-                    found[node[4]][int(node[5:])] += value * 1e15
-                    counts[node[4]][int(node[5:])] += 1
+    for nodes, value in capacitors(path):
+        for node in nodes:
+            if node.startswith("bot_") and node[4] in "pn" and node[5:].isdigit():
+                found[node[4]][int(node[5:])] += value * 1e15
+                counts[node[4]][int(node[5:])] += 1
     for side in "pn":
         for k in range(len(LINES)):
             if counts[side][k] == 0:
@@ -142,6 +137,15 @@ def check_resistors(wire, source):
     return worst <= MAX_RC_SPREAD
 
 
+def capacitors(path):
+    """Yield the node set and value in farads of every capacitor of a netlist."""
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0][0].upper() == "C" and len(fields) >= 4:
+                yield {fields[1], fields[2]}, parse_farads(fields[3], path, line)
+
+
 def parse_farads(text, path, line):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
     text = text.lower()
@@ -154,19 +158,13 @@ def parse_farads(text, path, line):
 def read_far_node(path):
     """Cx and Cc of both far nodes from an extracted netlist, in fF."""
     found = {side: {"cx": 0.0, "cc": 0.0, "caps": 0} for side in "pn"}
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields or fields[0][0].upper() != "C" or len(fields) < 4:
+    for nodes, value in capacitors(path):
+        for side in "pn":
+            if f"far_{side}" not in nodes or nodes == {f"far_{side}"}:
                 continue
-            value = parse_farads(fields[3], path, line)
-            for side in "pn":
-                nodes = {fields[1], fields[2]}
-                if f"far_{side}" not in nodes or nodes == {f"far_{side}"}:
-                    continue
-                key = "cc" if f"sum_{side}" in nodes else "cx"
-                found[side][key] += value * 1e15
-                found[side]["caps"] += 1
+            key = "cc" if f"sum_{side}" in nodes else "cx"
+            found[side][key] += value * 1e15
+            found[side]["caps"] += 1
     for side in "pn":
         if found[side]["caps"] == 0:
             raise ValueError(f"{path}: no parasitic capacitor on far_{side}")
@@ -275,10 +273,10 @@ def netlist():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", nargs="?", default="cells/dac_core.spice")
-    parser.add_argument("--extracted", help="extracted dac_core netlist to read Cx and Cc from")
+    parser.add_argument("--extracted", help="extracted dac_core netlist to read Cx, Cc and the line loads from")
     args = parser.parse_args()
 
-    # Check the drawn bridges against the committed far node, and against an extraction if given
+    # Check the drawn bridges and resistors against the committed loads, and against an extraction if given
     if not check_resistors(LINE_WIRE_FF, "committed values"):
         sys.exit(f"gen_dac_core: line RC spread over {MAX_RC_SPREAD * 100:g} % for the committed loads")
     if not check_bridges(EXTRACTED_FF, "committed values"):
@@ -286,6 +284,7 @@ def main():
     if args.extracted:
         try:
             far_ff = read_far_node(args.extracted)
+            wire = read_line_wire(args.extracted)
         except (OSError, ValueError) as error:
             sys.exit(f"gen_dac_core: {error}")
         if not check_bridges(far_ff, args.extracted):
@@ -293,10 +292,6 @@ def main():
                 f"gen_dac_core: the bridges drawn leave over {MAX_RESIDUAL_LSB} LSB at the bridge carry with "
                 f"the far node of {args.extracted}; update EXTRACTED_FF and redraw"
             )
-        try:
-            wire = read_line_wire(args.extracted)
-        except (OSError, ValueError) as error:
-            sys.exit(f"gen_dac_core: {error}")
         if not check_resistors(wire, args.extracted):
             sys.exit(
                 f"gen_dac_core: the drawn driver resistors leave over {MAX_RC_SPREAD * 100:g} % of RC spread with "
