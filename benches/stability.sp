@@ -1,5 +1,10 @@
 OLODAC stability testbench
 
+* 1 TOhm from every node to ground lets the operating point converge. Without it
+* the far nodes float at DC and the latches of the bias flags left the tt
+* operating point unsolved after gmin and source stepping.
+.option rshunt=1e12
+
 * supplies through their source impedance
 vavdd avdd_src 0 dc {vdd}
 ravdd avdd_src avdd_l 0.5
