@@ -336,3 +336,16 @@ one another), so part of its charge reaches the summing node through a
 neighbour's plates ahead of its own RC. The weighted skew, about 26 LSB ns,
 accounts for the figure. Spacing or shielding the b4 and far-line tracks is
 the next step.
+
+Stability operating point at tt
+-------------------------------
+In the whole run on the extracted core (CI clone of the committed sources,
+``signoff run signoff/olodac.toml``), the stability bench at tt stopped after
+gmin stepping, source stepping and a transient operating point all failed,
+while ss_cold and ff_hot solved. The far nodes have no DC path, and the bias
+cell's flags are latches with hysteresis, so the solution was marginal and
+moved with small changes of the netlist. The deck now puts 1 TOhm from every
+node to ground (``rshunt``), which is far above every impedance of the loop
+at the swept frequencies. ``signoff sim signoff/olodac.toml stability`` then
+gives 79.5/65.7 deg at tt, 82.2/66.6 deg at ss_cold and 75.2/64.3 deg at
+ff_hot (differential/common mode).
