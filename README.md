@@ -20,27 +20,38 @@ OLODAC is a 10-bit differential charge-redistribution reference DAC with a fully
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/olodac.toml` of the committed sources (verdict SIGNOFF OPEN, with all that failed listed in `signoff/pending`). All are on the schematic, with estimated wiring loads and no extracted layout. The carry and ripple rows show the worst of 8 mismatch samples at each corner. The droop row runs every process corner at 125 C. Rows not listed here are open and stand in `signoff/pending`.
+The figures below come from one `signoff run signoff/olodac.toml` of the committed sources in a clean clone, with dac_core simulated as its extracted netlist (capacitance only, Magic) and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. That run ended in SIGNOFF FAIL on the stability bench at tt, whose operating point did not converge. The stability figures come from `signoff sim signoff/olodac.toml stability` at the three corners after the deck got a 1 TOhm shunt on every node (see `doc/design_notes.rst`); the whole run was not repeated after that change. The carry and ripple rows show the range over 8 mismatch samples at each corner. The droop row runs every process corner at 125 C. Rows not listed here are open and stand in `signoff/pending`.
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| function_tt, function | function.max_error_pct | 0.017 % | 0.015 % | 0.077 % | at most 2 % |
-| output_cm (project row) | function.cm_v | 1.648 V | 1.652 to 1.653 V | 1.643 to 1.644 V | 1.65 V +/- 50 mV |
-| carry_step_error | carry.step_error_lsb | 0.125 LSB | 0.129 LSB | 0.141 LSB | at most 0.5 LSB |
-| settle_step | settle.step_ns | 58.5 ns | 80.5 ns | 39.6 ns | at most 200 ns |
-| settle_refresh | settle.refresh_ns | 39.7 ns | 52.3 ns | 25.1 ns | at most 200 ns |
-| droop (125 C) | droop.droop_lsb | 0.0003 LSB | 0.0004 LSB | 0.0029 LSB | at most 0.25 LSB |
-| ripple_rejection | psrr.rejection_db | 59.2 dB | 58.9 dB | 59.3 dB | at least 50 dB |
-| glitch | glitch.area_pvs | 8.9 pV s | 13.5 pV s | 5.6 pV s | at most 20 pV s |
-| power | power.total_mw | 3.09 mW | | | at most 4 mW |
-| dm_stability | stability.dm_pm_deg | 82.1 deg | 86.5 deg | 76.4 deg | at least 60 deg |
-| cm_stability | stability.cm_pm_deg | 57.1 deg | 58.9 deg | 54.7 deg | at least 45 deg |
-| startup, 1 us ramp | startup.time_us | 7.83 us | 7.89 us | 7.82 us | at most 20 us |
-| startup, 100 us ramp | startup.time_us | 0 us | 0 us | 0 us | at most 20 us |
-| noise (stretch) | noise.total_uv | 90.4 uV | 78.2 uV | 107.5 uV | at most 200 uV |
+| function_tt, function | function.max_error_pct | 0.014 % | 0.013 % | 0.021 % | at most 2 % |
+| output_cm (project row) | function.cm_v | 1.650 V | 1.656 V | 1.645 V | 1.65 V +/- 50 mV |
+| carry_step_error | carry.step_error_lsb | 0.062 to 0.176 LSB | 0.084 to 0.145 LSB | 0.070 to 0.210 LSB | at most 0.5 LSB |
+| settle_step | settle.step_ns | 68.3 ns | 93.5 ns | 47.8 ns | at most 200 ns |
+| settle_refresh | settle.refresh_ns | 45.8 ns | 61.7 ns | 33.3 ns | at most 200 ns |
+| refresh_jump (project row) | settle.refresh_jump_lsb | 0.010 LSB | 0.004 LSB | 0.013 LSB | at most 0.1 LSB |
+| droop (125 C) | droop.droop_lsb | 0.0062 LSB | 0.0057 LSB | 0.0068 LSB | at most 0.25 LSB |
+| ripple_rejection | psrr.rejection_db | 58.4 to 71.7 dB | 58.2 to 71.0 dB | 58.4 to 71.1 dB | at least 50 dB |
+| glitch (open) | glitch.area_pvs | 29.8 pV s | 51.5 pV s | 13.4 pV s | at most 20 pV s |
+| power | power.total_mw | 3.10 mW | | | at most 4 mW |
+| dm_stability | stability.dm_pm_deg | 79.5 deg | 82.2 deg | 75.2 deg | at least 60 deg |
+| cm_stability | stability.cm_pm_deg | 65.7 deg | 66.6 deg | 64.3 deg | at least 45 deg |
+| startup, 1 us ramp | startup.time_us | 7.88 us | 7.94 us | 7.83 us | at most 20 us |
+| startup, 100 us ramp | startup.time_us | 0 us | 4.04 us | 0 us | at most 20 us |
+| brownout_recovery (project row) | brownout.time_us | 7.73 us | 7.94 us | 7.58 us | at most 20 us |
+| brownout_ready (project row) | brownout.ready_rises | 1 | 1 | 1 | exactly 1 |
+| noise (stretch) | noise.total_uv | 91.2 uV | 78.8 uV | 108.6 uV | at most 200 uV |
 | logic_drive, logic_fb_reset, logic_refresh (project rows) | cosim mismatches | 0 | | | 0 |
 
-The power figure covers AVDD, VREF and the DVDD pre-drivers and level shifters on transistors. The control logic itself runs in Icarus through d_cosim, so its own DVDD current is not simulated. A start-up time of 0 means that the output had settled before the 100 us ramp ended. The start-up time after a 1 us ramp is set by the logic's 7.5 us start-up hold, which lets the output common mode recover before the first reset ends.
+The drawn core's own row, from `signoff run signoff/dac_core.toml` in the same clone (SIGNOFF PASS, DRC clean, LVS matched, the planted layout fault caught):
+
+| Row | Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| carry_weights (project row) | weights.carry_error_lsb | 0.014 LSB | 0.028 LSB | 0.060 LSB | at most 0.1 LSB |
+
+The power figure covers AVDD, VREF and the DVDD pre-drivers and level shifters on transistors. The control logic itself runs in Icarus through d_cosim, so its own DVDD current is not simulated. A start-up time of 0 means that the output had settled before the 100 us ramp ended. The start-up time after a 1 us ramp is set by the logic's 7.5 us start-up hold. The glitch row is open on the drawn core: the skew between the thermometer and binary lines' charge is described in `doc/design_notes.rst`.
+
+The whole CI run took about 62 minutes on 8 cores, with a sweep sharing the machine for part of it. The carry row's 24 runs take most of it (about 640 s each at tt on the extracted core).
 
 ## Drawn core
 
