@@ -313,7 +313,7 @@ def draw_bottom_plates(grid):
 # the plane between the units, because a drive line that couples into the
 # output node moves it at every update and adds to the glitch
 def shield_cf_track(net, j, x1, x2, y):
-    x_trunk = trunk_x(net) + (TRUNK_PITCH if net.startswith("cf_p") else -TRUNK_PITCH)
+    x_trunk = shield_trunk_x(net)
     x1, x2 = (x_trunk, x2) if net.startswith("cf_p") else (x1, x_trunk)
     box("m3", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
     via2(x_trunk, y)
@@ -321,6 +321,10 @@ def shield_cf_track(net, j, x1, x2, y):
         x = unit_origin(i, j)[0] + UNIT + (PX - UNIT) / 2
         if x1 < x < x2:
             via3(x, y)
+
+
+def shield_trunk_x(net):
+    return trunk_x(net) + (TRUNK_PITCH if net.startswith("cf_p") else -TRUNK_PITCH)
 
 
 def trunk_x(net):
@@ -499,8 +503,8 @@ def main():
 
     # VSS trunk between each Cf trunk and the drive-line trunks, tied to the VSS rail
     rail = (N - 1) * PY + 5.9
-    for side, sign in (("p", 1), ("n", -1)):
-        x = trunk_x(f"cf_{side}") + sign * TRUNK_PITCH
+    for side in "pn":
+        x = shield_trunk_x(f"cf_{side}")
         box("m2", x - 0.15, min(tracks[f"cf_{side}"]) - TRACK_PITCH - 0.25, x + 0.15, rail + 0.25)
         via2(x, rail)
         via3(x, rail)
