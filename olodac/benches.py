@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from olodac.measure import (WaveformError, first_rise, glitch_area, read_wrdata,
+from olodac.measure import (WaveformError, first_rise, glitch_area, integral, read_wrdata,
                             settle_time, step_error, value_at, window, worst)
 from olodac.sequences import SEQUENCES, REFRESH_SLOTS, SLOT_NS, start_slot
 
@@ -101,7 +101,7 @@ def carry(record: Record) -> dict[str, float]:
 
 
 def settle(record: Record) -> dict[str, float]:
-    """Full-scale step settling, up and down, the return from a refresh and the stored error."""
+    """Full-scale step settling, up and down, the return from a refresh, its blank and the stored error."""
     tolerance = 0.5 * LSB
     tail = 100e-9
     figures = {}
@@ -122,6 +122,11 @@ def settle(record: Record) -> dict[str, float]:
         if number == 1 and elapsed is not None:
             figures["refresh_ns"] = elapsed * 1e9
         jumps.append(jump)
+
+    # Blank of the refresh at slot 512
+    blank = refresh_blank(record, REFRESH_SLOTS, 1023)
+    if blank is not None:
+        figures["blank_ns"] = blank * 1e9
     figures["refresh_jump_lsb"], _ = worst(jumps)
 
     # Log the common-mode recovery after each refresh
@@ -153,6 +158,31 @@ def refresh_return(record: Record, slot: int, code: int) -> tuple[float | None, 
         return None, jump
     record.lines.append(f"settle: code {code} returns from the refresh in {elapsed * 1e9:.1f} ns")
     return elapsed, jump
+
+
+def refresh_blank(record: Record, slot: int, code: int) -> float | None:
+    """Return the blank of the refresh at a slot and log its error area.
+
+    The blank runs from the start of the refresh slot until the output stays
+    within 0.5 LSB of its value 10 ns before that slot, looked for up to the
+    end of the five slots after the code's re-application. Its error area is
+    the integral of the output less that value over the blank. The blank is
+    None when the output never gets within 0.5 LSB.
+    """
+    tolerance = 0.5 * LSB
+    tail = 100e-9
+    start = record.slot(slot)
+    before = record.at(start - READ_MARGIN)
+    t, v = window(record.time, record.differential, start, record.slot(slot + 1) + 5 * SLOT - 5e-9)
+    try:
+        blank = settle_time(t, v, start, tolerance, tail, target=before)
+    except WaveformError as error:
+        record.lines.append(f"settle: code {code} has no end to the blank of the refresh at slot {slot}: {error}")
+        return None
+    area = integral(t, v - before, start, start + blank)
+    record.lines.append(f"settle: code {code} is blanked by the refresh at slot {slot} for {blank * 1e9:.1f} ns")
+    record.lines.append(f"settle: code {code} blank error area {area * 1e9:+.2f} nV s")
+    return blank
 
 
 def common_recovery(record: Record, slot: int, code: int) -> None:
