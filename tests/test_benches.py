@@ -147,6 +147,60 @@ def test_settle_gives_no_refresh_figure_when_the_value_moved():
     assert figures["refresh_jump_lsb"] == pytest.approx(0.8, abs=1e-3)
 
 
+def blank_of(tau_refresh, offset=0.0):
+    """Blank of the refresh at slot 512, in ns, when the output rises from 0 V with one time constant."""
+    return 200.0 + tau_refresh * 1e9 * math.log(ideal(1023) / ((0.5 + offset) * LSB))
+
+
+def area_of(tau_refresh):
+    """Blank error area in nV s, with the output falling to 0 V with 20 ns in the refresh slot."""
+    full = ideal(1023)
+    return -full * (200 - 20 + tau_refresh * 1e9 * (1 - 0.5 * LSB / full))
+
+
+def blank_area(record):
+    line = next(line for line in record.lines if "blank error area" in line)
+    return float(line.split("area ")[1].split(" nV s")[0])
+
+
+def test_settle_blank_runs_from_the_refresh_slot():
+    # A return 69.3 ns long follows the whole 200 ns of the refresh slot
+    figures = settle(settle_record())
+    assert figures["blank_ns"] == pytest.approx(blank_of(10e-9), abs=0.5)
+    assert figures["blank_ns"] - figures["refresh_ns"] == pytest.approx(200.0, abs=0.01)
+
+
+def test_settle_blank_follows_the_return_time_constant():
+    assert settle(settle_record(tau_refresh=20e-9))["blank_ns"] == pytest.approx(blank_of(20e-9), abs=0.5)
+    assert settle(settle_record(refresh_offset=0.2))["blank_ns"] == pytest.approx(blank_of(10e-9, 0.2), abs=0.5)
+
+
+@pytest.mark.parametrize("tau_refresh", [10e-9, 20e-9])
+def test_settle_logs_the_blank_area(tau_refresh):
+    print(f"settle: blank area of a return with {tau_refresh * 1e9:.0f} ns")
+    record = settle_record(tau_refresh=tau_refresh)
+    settle(record)
+    assert blank_area(record) == pytest.approx(area_of(tau_refresh), abs=0.05)
+
+
+def test_settle_gives_no_blank_when_the_value_moved():
+    record = settle_record(refresh_offset=0.8)
+    figures = settle(record)
+    assert "blank_ns" not in figures
+    assert not any("blank error area" in line for line in record.lines)
+    assert any("no end to the blank" in line for line in record.lines)
+
+
+def test_settle_rejects_a_record_that_ends_in_the_return():
+    with pytest.raises(WaveformError):
+        settle(settle_record(slots=515))
+
+
+def test_blank_rejects_a_record_that_ends_in_the_return():
+    with pytest.raises(WaveformError, match="outside the record"):
+        benches.refresh_blank(settle_record(slots=515), 512, 1023)
+
+
 def test_settle_jump_of_a_clean_refresh_is_zero():
     assert settle(settle_record())["refresh_jump_lsb"] == pytest.approx(0.0, abs=1e-4)
 
@@ -308,8 +362,37 @@ def test_main_prints_the_settle_figures(tmp_path, capsys):
     write_record(tmp_path / "settle.dat", record, refresh_of(record))
     assert benches.main(["settle", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert set(printed) == {"step_ns", "refresh_ns", "refresh_jump_lsb"}
+    assert set(printed) == {"step_ns", "refresh_ns", "blank_ns", "refresh_jump_lsb"}
     assert float(printed["refresh_jump_lsb"]) == pytest.approx(0.2, abs=2e-3)
+    assert float(printed["blank_ns"]) == pytest.approx(blank_of(10e-9, 0.1), abs=0.5)
+
+
+def test_main_prints_the_blank_area_on_its_own_line(tmp_path, capsys):
+    record = settle_record()
+    write_record(tmp_path / "settle.dat", record, refresh_of(record))
+    assert benches.main(["settle", str(tmp_path)]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if "blank error area" in line]
+    assert len(lines) == 1
+    assert lines[0].startswith("settle: code 1023 blank error area ") and lines[0].endswith(" nV s")
+    assert float(lines[0].split("area ")[1].split(" nV s")[0]) == pytest.approx(area_of(10e-9), abs=0.05)
+
+
+def test_main_prints_no_settle_figure_without_a_waveform(tmp_path, capsys):
+    assert benches.main(["settle", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "no waveform" in captured.err
+    assert "blank_ns" not in captured.out
+
+
+def test_main_fails_on_a_settle_record_cut_in_the_return(tmp_path, capsys):
+    record = settle_record()
+    keep = record.time < SLOT0 + 514 * SLOT
+    record.time, record.differential = record.time[keep], record.differential[keep]
+    write_record(tmp_path / "settle.dat", record, refresh_of(record))
+    assert benches.main(["settle", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "outside the record" in captured.err
+    assert "blank_ns" not in captured.out
 
 
 def test_main_prints_the_figure(tmp_path, capsys):
