@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists check-generated cosim sim pytest test signoff layout extract crossings mismatch plots clean
+.PHONY: all netlists check-generated cosim sim pytest pytest-extracted test signoff layout extract crossings mismatch plots clean
 
 all: netlists cosim
 
@@ -55,8 +55,12 @@ check-generated:
 sim: cosim
 	$(SIGNOFF) sim signoff/olodac.toml function --corner tt
 
+# Run the unit tests, and the tests of the extracted dac_core after its extraction.
 pytest:
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -m "not extracted" tests
+
+pytest-extracted: extract
+	$(PYTHON) -m pytest -v -m extracted tests
 
 # Sign off every configuration in signoff/
 # The configurations run side by side, because the block's run is short and
@@ -80,7 +84,7 @@ signoff: cosim layout extract
 	done; \
 	exit $$failed
 
-test: check-generated cosim pytest signoff
+test: check-generated cosim pytest pytest-extracted signoff
 
 # Sweeps outside CI, written into doc/crossings.rst
 crossings: cosim

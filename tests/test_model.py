@@ -66,11 +66,9 @@ def test_read_array_case():
     assert np.all(n.line_to_sum == 0)
 
 
-def test_read_array_extracted_core():
-    path = Path(__file__).parent.parent / "build" / "extracted" / "dac_core_merged.spice"
-    if not path.exists():
-        pytest.skip("no extracted dac_core; run make layout extract")
-    array = model.read_array(path)
+@pytest.mark.extracted
+def test_read_array_extracted_core(extracted_core):
+    array = model.read_array(extracted_core)
     print(f"model: extracted core, Cx {array.sides['p'].cx / FF:.2f} fF, Cc {array.sides['p'].cc / FF:.3f} fF")
     assert [len(line) for line in array.sides["p"].lines] == model.LINE_UNITS
     assert len(array.sides["n"].feedback) == 128

@@ -25,11 +25,10 @@ def test_line_devices_of_the_schematic():
     assert devices[21 + 20].resistor.startswith("w=")
 
 
-def test_line_devices_of_the_extraction():
-    path = ROOT / "build" / "extracted" / "dac_core_merged.spice"
-    if not path.exists():
-        pytest.skip("no extracted dac_core; run make layout extract")
-    devices = bench.read_line_devices(path)
+@pytest.mark.extracted
+def test_line_devices_of_the_extraction(extracted_core):
+    print(f"model_bench: driver devices of {extracted_core.name}")
+    devices = bench.read_line_devices(extracted_core)
     # Magic lists the source first and writes b=0 on the resistors
     assert "ng=8" in devices[0].pmos and "w=4.8u" in devices[0].pmos
     assert "b=0" in devices[18].resistor
