@@ -56,11 +56,12 @@ sim: cosim
 	$(SIGNOFF) sim signoff/olodac.toml function --corner tt
 
 # Run the unit tests, and the tests of the extracted dac_core after its extraction.
+# A skipped test fails either run.
 pytest:
-	$(PYTHON) -m pytest -v -m "not extracted" tests
+	$(PYTHON) -m pytest -v --fail-on-skip -m "not extracted" tests
 
 pytest-extracted: extract
-	$(PYTHON) -m pytest -v -m extracted tests
+	$(PYTHON) -m pytest -v --fail-on-skip -m extracted tests
 
 # Sign off every configuration in signoff/
 # The configurations run side by side, because the block's run is short and
