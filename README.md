@@ -90,6 +90,8 @@ Run the tests and the sign-off of every configuration in `signoff/`:
 
     make test
 
+`make test` runs the unit tests (`make pytest`) and then, after the extraction, the tests that read the extracted dac_core (`make pytest-extracted`, marked `extracted`). Either run fails when a test is skipped, and the extracted tests fail when `build/extracted/dac_core_merged.spice` is missing.
+
 Run the crossings of the corners and settle and glitch with mismatch, outside CI, and write their tables into `doc/crossings.rst`:
 
     make crossings
