@@ -40,15 +40,30 @@ PX = 6.6
 PY = 9.0
 N = 25
 UNIT = 4.0
-TRACK_Y0 = -0.4
-TRACK_PITCH = 0.6
 STUB_X = -0.4
-TRUNK_PITCH = 0.7
-CF_SLOT = 8
-CF_TRUNK = 23
 END_STUB = PX - 3.78 - 1.64
 SHIELD_Y = (3.89 + PY + 0.11) / 2
 GAP_MID = PY / 2 + 2.0
+
+# Bottom-plate tracks: six slots a row under the plates, each between two VSS
+# shields, so that no drive line couples to another
+SLOT_Y0 = -0.4
+SLOT_PITCH = 0.94
+SLOTS = 6
+CF_SLOT = SLOTS - 1
+TRACK_WIDTH = 0.3
+SHIELD_WIDTH = 0.21
+
+# Trunks: one Metal2 trunk a line in each side channel, with a VSS trunk between every two
+TRUNK_X0 = -9.0
+TRUNK_PITCH = 0.94
+CF_TRUNK = 21
+VSS_TRUNKS = CF_TRUNK + 2
+
+# Drivers left of the channel, and each line's ballast MIM above the channel
+RHIGH_END_X = -31.6
+BALLAST_X = -30.2
+PLANE_X = -31.2
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -117,23 +132,25 @@ def floor_plan():
             for col in range(23):
                 put(row, col, side, f"sum_{side}", f"cf_{side}")
 
-    # Thermometer elements: 4 units in row r and 4 point-mirrored in row 22 - r,
-    # away from the row ends, b4 in the central pair, b5 in rows 2 and 20 (3 and 19), b3 next to the centre
-    for side, pairs in (("p", (8, 6, 4, 2)), ("n", (9, 7, 5, 3))):
+    # Thermometer elements: 4 units in row r and 4 point-mirrored in row 22 - r, away from the row ends
+    for side, pairs in (("p", (8, 6, 4)), ("n", (9, 7, 5))):
         for k in range(15):
             row = pairs[k // 5]
             inner = [c for c in range(1, 22) if c != 11] if k < 5 else list(range(1, 21))
             for col in inner[4 * (k % 5):4 * (k % 5) + 4]:
                 put(row, col, side, f"sum_{side}", f"bot_{side}{k}")
                 put(22 - row, 22 - col, side, f"sum_{side}", f"bot_{side}{k}")
-        for row, col, k in ((pairs[3], 10, 15), (pairs[3], 12, 15), (pairs[0], 11, 16)):
-            put(row, col, side, f"sum_{side}", f"bot_{side}{k}")
-            put(22 - row, 22 - col, side, f"sum_{side}", f"bot_{side}{k}")
-        put(10 if side == "p" else 12, 11, side, f"sum_{side}", f"bot_{side}17")
+
+    # Binary bits in the row beside the middle one, each symmetric about the centre column:
+    # b5 at both row ends, b4 either side of the centre, b3 in it
+    for side, row in (("p", 10), ("n", 12)):
+        for cols, k in (((0, 1, 21, 22), 15), ((10, 12), 16), ((11,), 17)):
+            for col in cols:
+                put(row, col, side, f"sum_{side}", f"bot_{side}{k}")
 
     # Middle row: Cf, dummy, bridge, far units, dummy, far units, bridge, dummy, Cf
-    middle = ["p:cf", "p:cf", "dummy", "p:bridge"] + ["p:18"] * 4 + ["p:19"] * 2 + ["p:20"]
-    middle += ["dummy", "n:20"] + ["n:19"] * 2 + ["n:18"] * 4 + ["n:bridge", "dummy", "n:cf", "n:cf"]
+    middle = ["p:cf", "p:cf", "dummy", "p:bridge", "p:20"] + ["p:19"] * 2 + ["p:18"] * 4
+    middle += ["dummy"] + ["n:18"] * 4 + ["n:19"] * 2 + ["n:20", "n:bridge", "dummy", "n:cf", "n:cf"]
     for col, what in enumerate(middle):
         if what == "dummy":
             put(11, col, None, "vss", "vss")
@@ -267,7 +284,6 @@ def draw_bridge_returns(grid):
 def draw_bottom_plates(grid):
     tracks = {}
     holes = db.Region()
-    plane = db.Region()
     dbu = layout.dbu
     for j in range(1, N - 1):
         nets = []
@@ -275,73 +291,92 @@ def draw_bottom_plates(grid):
             side, net_top, bottom = grid[(i, j)]
             if side and not bottom.startswith("sum_") and bottom not in nets:
                 nets.append(bottom)
+
+        # Give Cf the top slot and the lines the others in order, per side
         slots = {}
         for net in nets:
             side = net.split("_")[1][0]
             used = {s for n, s in slots.items() if n.split("_")[1][0] == side}
-            slots[net] = CF_SLOT if net.startswith("cf_") else min(set(range(CF_SLOT - 1)) - used)
+            slots[net] = CF_SLOT if net.startswith("cf_") else min(set(range(CF_SLOT)) - used)
         for net in nets:
-            _, y0 = unit_origin(0, j)
-            y = y0 + TRACK_Y0 + slots[net] * TRACK_PITCH
+            y = slot_y(j, slots[net])
             cols = [i for i in range(1, N - 1) if grid[(i, j)][2] == net]
             if net.split("_")[1][0] == "p":
                 x1, x2 = trunk_x(net), unit_origin(max(cols), j)[0] + STUB_X
             else:
                 x1, x2 = unit_origin(min(cols), j)[0] + STUB_X, trunk_x(net)
-            box("m3", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
-            via2(trunk_x(net), y)
-            if net.startswith("cf_"):
-                shield_cf_track(net, j, x1, x2, y - TRACK_PITCH)
+            box("m3", x1 - 0.15, y - TRACK_WIDTH / 2, x2 + 0.15, y + TRACK_WIDTH / 2)
+            bare_via("v2", trunk_x(net), y)
             tracks.setdefault(net, []).append(y)
             for i in cols:
                 x = unit_origin(i, j)[0] + STUB_X
-                box("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                box("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                box("m4", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-                holes.insert(db.DBox(x - 0.41, y - 0.41, x + 0.41, y + 0.41).to_itype(dbu))
+                holes.insert(stub(x, y).to_itype(dbu))
+        draw_row_shields(j)
 
     # Dummies tie their bottom plates to the plane
     for (i, j), (side, net_top, bottom) in grid.items():
         if bottom == "vss":
             x, y = unit_origin(i, j)
             box("v4", x + STUB_X - 0.095, y + 1.905, x + STUB_X + 0.095, y + 2.095)
-
-    right = (N - 1) * PX + UNIT
-    plane.insert(db.DBox(-7.6, -3.6, right + 7.6, (N - 1) * PY + 5.2).to_itype(dbu))
-    top.shapes(layer_index["m4"]).insert(plane - holes)
-
-    # Tie the TopMetal1 VSS mesh to the plane below the ring corners
-    for x in (1.0, (N - 1) * PX + 1.0):
-        box("m5", x, -2.9, x + 2.0, -1.2)
-        box("tv1", x + 0.79, -2.26, x + 1.21, -1.84)
-        box("v4", x + 0.905, -2.145, x + 1.095, -1.955)
-    return tracks
+    return tracks, holes
 
 
-# VSS track between each Cf track and the drive-line tracks of its row, tied to
-# the plane between the units, because a drive line that couples into the
-# output node moves it at every update and adds to the glitch
-def shield_cf_track(net, j, x1, x2, y):
-    x_trunk = shield_trunk_x(net)
-    x1, x2 = (x_trunk, x2) if net.startswith("cf_p") else (x1, x_trunk)
-    box("m3", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
-    via2(x_trunk, y)
-    for i in range(1, N - 1):
-        x = unit_origin(i, j)[0] + UNIT + (PX - UNIT) / 2
-        if x1 < x < x2:
-            via3(x, y)
+def slot_y(j, slot):
+    return unit_origin(0, j)[1] + SLOT_Y0 + slot * SLOT_PITCH
 
 
-def shield_trunk_x(net):
-    return trunk_x(net) + (TRUNK_PITCH if net.startswith("cf_p") else -TRUNK_PITCH)
+def stub(x, y):
+    """Via3, Metal4 island and Via4 from a Metal3 track up to a Metal5 plate; returns the plane's hole."""
+    box("v3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("m4", x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+    return db.DBox(x - 0.41, y - 0.41, x + 0.41, y + 0.41)
+
+
+def bare_via(name, x, y):
+    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# VSS shields below, between and above the slots of a row, across both channels.
+# Each is tied to the plane between the units and to every VSS trunk it crosses.
+def draw_row_shields(j):
+    x1, x2 = vss_trunk_x("p", VSS_TRUNKS - 1) - 0.3, vss_trunk_x("n", VSS_TRUNKS - 1) + 0.3
+    for s in range(SLOTS + 1):
+        y = slot_y(j, s - 0.5)
+        box("m3", x1, y - SHIELD_WIDTH / 2, x2, y + SHIELD_WIDTH / 2)
+        for i in range(N - 1):
+            bare_via("v3", unit_origin(i, j)[0] + UNIT + 1.3, y)
+        for side in "pn":
+            for t in range(VSS_TRUNKS):
+                bare_via("v2", vss_trunk_x(side, t), y)
+                bare_via("v3", vss_trunk_x(side, t), y)
 
 
 def trunk_x(net):
     side = net.split("_")[1][0]
     index = CF_TRUNK if net.startswith("cf_") else int(net.split("_")[1][1:])
     if side == "p":
-        return -9.0 - index * TRUNK_PITCH
-    return (N - 1) * PX + UNIT + 9.0 + index * TRUNK_PITCH
+        return TRUNK_X0 - index * TRUNK_PITCH
+    return (N - 1) * PX + UNIT - TRUNK_X0 + index * TRUNK_PITCH
+
+
+def vss_trunk_x(side, t):
+    """VSS trunk t of a channel, from the array outwards, half a pitch inside line trunk t."""
+    if side == "p":
+        return TRUNK_X0 + TRUNK_PITCH / 2 - t * TRUNK_PITCH
+    return (N - 1) * PX + UNIT - TRUNK_X0 - TRUNK_PITCH / 2 + t * TRUNK_PITCH
+
+
+# VSS trunks from the bottom of the channel to the VSS rail, joined there by a
+# Metal3 strip that drops onto the Metal4 rail
+def draw_vss_trunks(rail_y):
+    for side in "pn":
+        xs = [vss_trunk_x(side, t) for t in range(VSS_TRUNKS)]
+        for x in xs:
+            box("m2", x - SHIELD_WIDTH / 2, PY / 2, x + SHIELD_WIDTH / 2, rail_y + 0.25)
+            bare_via("v2", x, rail_y)
+            bare_via("v3", x, rail_y)
+        box("m3", min(xs) - 0.15, rail_y - 0.15, max(xs) + 0.15, rail_y + 0.15)
 
 
 # Driver line: pre-driver on DVDD, driver on VREF, rhigh to the bottom plates
@@ -351,102 +386,139 @@ RHIGH_X = 33.4
 SPINES = {"dvdd": 1.0, "vss": 3.0, "vref": DRIVER_X + 2.0}
 
 
-def inverter(cell, x0, units):
-    width = 0.3 + FINGER * units
-    place("nmos", {"w": 0.3e-6 * units, "l": 0.13e-6, "ng": units}, x0, 0, cell=cell)
-    place("pmos", {"w": 0.6e-6 * units, "l": 0.13e-6, "ng": units}, x0, 1.3, cell=cell)
+def inverter(cell, x0, fingers, wn, wp):
+    """Inverter of fingers NMOS fingers of wn and PMOS fingers of wp; returns its output's right end."""
+    yp = wn + 1.0
+    bar = wn + 0.4
+    top = yp + wp
+    width = 0.3 + FINGER * fingers
+    place("nmos", {"w": round(wn * fingers, 3) * 1e-6, "l": 0.13e-6, "ng": fingers}, x0, 0, cell=cell)
+    place("pmos", {"w": round(wp * fingers, 3) * 1e-6, "l": 0.13e-6, "ng": fingers}, x0, yp, cell=cell)
 
     # Join the gates between the devices, with the input contact on the left
-    for g in range(units):
+    for g in range(fingers):
         xg = x0 + 0.34 + FINGER * g
-        box("poly", xg, 0.48, xg + 0.13, 1.12, cell)
-    box("poly", x0 - 0.6, 0.55, x0 + 0.47 + FINGER * (units - 1), 0.85, cell)
-    box("cont", x0 - 0.5, 0.62, x0 - 0.34, 0.78, cell)
-    box("m1", x0 - 0.6, 0.52, x0 - 0.24, 0.88, cell)
+        box("poly", xg, wn + 0.18, xg + 0.13, yp - 0.18, cell)
+    box("poly", x0 - 0.6, bar - 0.15, x0 + 0.47 + FINGER * (fingers - 1), bar + 0.15, cell)
+    box("cont", x0 - 0.5, bar - 0.08, x0 - 0.34, bar + 0.08, cell)
+    box("m1", x0 - 0.6, bar - 0.18, x0 - 0.24, bar + 0.18, cell)
 
     # Sources to the rails, drains joined on Metal2
-    for s in range(units + 1):
+    for s in range(fingers + 1):
         xs = x0 + 0.07 + FINGER * s
         if s % 2 == 0:
             box("m1", xs, -0.6, xs + 0.16, 0.0, cell)
-            box("m1", xs, 1.9, xs + 0.16, 2.2, cell)
+            box("m1", xs, top, xs + 0.16, top + 0.3, cell)
         else:
-            box("m1", xs - 0.065, 0.3, xs + 0.225, 1.3, cell)
-            box("v1", xs - 0.015, 0.905, xs + 0.175, 1.095, cell)
-    xd = x0 + 0.07 + FINGER
-    box("m2", xd - 0.2, 0.5, x0 + 0.07 + FINGER * (units - 1 + units % 2) + 0.36, 1.2, cell)
-    box("m1", x0 - 0.2, 2.2, x0 + max(width + 0.2, 2.4), 2.5, cell)
+            box("m1", xs - 0.065, wn, xs + 0.225, yp, cell)
+            box("v1", xs - 0.015, wn + 0.605, xs + 0.175, wn + 0.795, cell)
+    end = x0 + 0.07 + FINGER * (fingers - 1 + fingers % 2) + 0.36
+    box("m2", x0 + 0.07 + FINGER - 0.2, wn + 0.2, end, wn + 0.9, cell)
+    box("m1", x0 - 0.2, top + 0.3, x0 + max(width + 0.2, 2.4), top + 0.6, cell)
 
     # Well tie above the supply rail
-    place("ntap1", {"w": 1e-6, "l": 1e-6}, x0, 2.7, cell=cell)
-    box("m1", x0 + 0.08, 2.5, x0 + 0.92, 2.75, cell)
-    box("nwell", x0 - 0.31, 0.99, x0 + max(width, 1.0) + 0.31, 3.94, cell)
-    return x0 + 0.07 + FINGER * (units - 1 + units % 2) + 0.36
+    place("ntap1", {"w": 1e-6, "l": 1e-6}, x0, top + 0.8, cell=cell)
+    box("m1", x0 + 0.08, top + 0.6, x0 + 0.92, top + 0.85, cell)
+    box("nwell", x0 - 0.31, yp - 0.31, x0 + max(width, 1.0) + 0.31, top + 2.04, cell)
+    return end
 
 
-def driver_cell(units, width):
-    cell = layout.create_cell(f"dac_core_driver_{units}_{round(width * 100)}")
-    pre_out = inverter(cell, 0.0, units)
-    drv_out = inverter(cell, DRIVER_X, units)
+def driver_cell(size):
+    """Pre-driver, driver and rhigh of one line; the input and the rhigh end sit at y = bar."""
+    fingers, wn, wp, width = size.fingers, size.nmos_um, size.pmos_um, size.resistor_um
+    cell = layout.create_cell(f"dac_core_driver_{fingers}_{round(wn * 100)}_{round(width * 1000)}")
+    bar = wn + 0.4
+    rail = wn + 1.0 + wp + 0.45
+    pre_out = inverter(cell, 0.0, fingers, wn, wp)
+    drv_out = inverter(cell, DRIVER_X, fingers, wn, wp)
 
     # Input pad, pre-driver to driver, driver to rhigh
-    via1(-0.42, 0.7, cell)
-    box("m2", -1.6, 0.5, -0.23, 0.9, cell)
-    box("m2", pre_out, 0.5, DRIVER_X - 0.23, 1.2, cell)
-    via1(DRIVER_X - 0.42, 0.7, cell)
-    rhigh_y = 0.7 - width / 2
-    place("rhigh", {"w": width * 1e-6, "l": 20e-6}, RHIGH_X, rhigh_y, rotation=90, cell=cell)
-    box("v1", RHIGH_X - 20.375, 0.605, RHIGH_X - 20.185, 0.795, cell)
-    box("m2", drv_out, 0.5, RHIGH_X - 20.08, 1.2, cell)
-    box("v1", RHIGH_X + 0.185, 0.605, RHIGH_X + 0.375, 0.795, cell)
-    box("m2", RHIGH_X + 0.085, 0.505, RHIGH_X + 0.475, 0.895, cell)
-    via2(RHIGH_X + 0.28, 0.7, cell)
+    via1(-0.42, bar, cell)
+    box("m2", -1.6, bar - 0.2, -0.23, bar + 0.2, cell)
+    box("m2", pre_out, wn + 0.2, DRIVER_X - 0.23, wn + 0.9, cell)
+    via1(DRIVER_X - 0.42, bar, cell)
+    place("rhigh", {"w": width * 1e-6, "l": 20e-6}, RHIGH_X, bar - width / 2, rotation=90, cell=cell)
+    box("v1", RHIGH_X - 20.375, bar - 0.095, RHIGH_X - 20.185, bar + 0.095, cell)
+    box("m2", drv_out, wn + 0.2, RHIGH_X - 20.08, wn + 0.9, cell)
+    box("v1", RHIGH_X + 0.185, bar - 0.095, RHIGH_X + 0.375, bar + 0.095, cell)
+    box("m2", RHIGH_X + 0.085, bar - 0.195, RHIGH_X + 0.475, bar + 0.195, cell)
+    via2(RHIGH_X + 0.28, bar, cell)
 
     # VSS rail with substrate ties, and the taps for the spines
-    box("m1", -0.6, -0.9, DRIVER_X + max(0.6 + FINGER * units, 1.8), -0.6, cell)
+    box("m1", -0.6, -0.9, DRIVER_X + max(0.6 + FINGER * fingers, 1.8), -0.6, cell)
     for x in (1.0, DRIVER_X + 1.0):
         place("ptap1", {}, x, -1.9, cell=cell)
         box("m1", x + 0.14, -1.21, x + 0.64, -0.9, cell)
     for net, x in SPINES.items():
-        y = -0.75 if net == "vss" else 2.35
+        y = -0.75 if net == "vss" else rail
         via1(x, y, cell)
         via2(x, y, cell)
-    return cell
+    return cell, bar
 
 
-def driver_origin(side, k):
-    y = (k + 1) * PY + GAP_MID - 0.7
-    x = -26.0 - RHIGH_X
-    if side == "p":
-        return x, y
-    return (N - 1) * PX + UNIT - x, y
+def driver_gaps():
+    """Row gap of each line's driver, so that its trunk is no longer than its tracks need.
+
+    Lines whose tracks lie in one row go first, each to the free gap nearest its row;
+    the others take the free gap that lengthens their trunk least.
+    """
+    grid = floor_plan()
+    spans = {}
+    for (i, j), (side, net_top, bottom) in grid.items():
+        if bottom.startswith("bot_"):
+            low, high = spans.get(bottom, (j, j))
+            spans[bottom] = (min(low, j), max(high, j))
+    gaps = {}
+    for side in "pn":
+        free = set(range(N - 1))
+        order = sorted(range(len(gen.LINES)), key=lambda k: (spans[f"bot_{side}{k}"][1] - spans[f"bot_{side}{k}"][0], k))
+        for k in order:
+            low, high = spans[f"bot_{side}{k}"]
+
+            # Gap g lies between rows g and g + 1 of the grid
+            def cost(g):
+                return max(0, low - (g + 0.7)) + max(0, g + 0.7 - high), abs(g + 0.5 - (low + high) / 2), g
+            gap = min(free, key=cost)
+            free.remove(gap)
+            gaps[(side, k)] = gap
+    return gaps
 
 
-def draw_drivers(tracks):
+def driver_y(gap):
+    return gap * PY + GAP_MID
+
+
+def draw_drivers(tracks, holes, sizes):
     cells = {}
     right = (N - 1) * PX + UNIT
+    gaps = driver_gaps()
+    x_left = RHIGH_END_X - RHIGH_X - 0.28
     for side in "pn":
         for k, name, units, behind in gen.LINES:
-            width = gen.resistor_width_um(side, k)
-            if (units, width) not in cells:
-                cells[(units, width)] = driver_cell(units, width)
-            x, y = driver_origin(side, k)
+            size = sizes[side][k]
+            key = (size.fingers, size.nmos_um, size.pmos_um, size.resistor_um)
+            if key not in cells:
+                cells[key] = driver_cell(size)
+            cell, bar = cells[key]
+            y = driver_y(gaps[(side, k)])
             mirror = side == "n"
-            trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)
-            top.insert(db.DCellInstArray(cells[(units, width)].cell_index(), trans))
+            x = x_left if side == "p" else right - x_left
+            trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, x, y - bar)
+            top.insert(db.DCellInstArray(cell.cell_index(), trans))
             sign = -1 if mirror else 1
             xr = x + sign * (RHIGH_X + 0.28)
             net = f"bot_{side}{k}"
-            box("m3", min(xr, trunk_x(net)) - 0.15, y + 0.55, max(xr, trunk_x(net)) + 0.15, y + 0.85)
-            via2(trunk_x(net), y + 0.7)
-            tracks[net].append(y + 0.7)
+            box("m3", min(xr, trunk_x(net)) - 0.15, y - 0.15, max(xr, trunk_x(net)) + 0.15, y + 0.15)
+            bare_via("v2", trunk_x(net), y)
+            tracks[net].append(y)
+            if size.ballast_um:
+                draw_ballast(side, y, size.ballast_um, holes)
             xl = x + sign * -1.6
-            label(f"drive_{side}{k}", "m2", min(xl, xl + sign * 0.4), y + 0.5, max(xl, xl + sign * 0.4), y + 0.9)
+            label(f"drive_{side}{k}", "m2", min(xl, xl + sign * 0.4), y - 0.2, max(xl, xl + sign * 0.4), y + 0.2)
 
     # Spines and the rails above the array
     rails = {"vss": (N - 1) * PY + 5.2, "dvdd": (N - 1) * PY + 7.2, "vref": (N - 1) * PY + 9.2}
-    bottom = {"vss": -18.8, "dvdd": PY, "vref": -7.6}
-    x_left = -26.0 - RHIGH_X
+    bottom = {"vss": -18.8, "dvdd": 3.0, "vref": -7.6}
     for net, offset in SPINES.items():
         y_rail = rails[net]
         for x in (x_left + offset, right - x_left - offset):
@@ -456,6 +528,31 @@ def draw_drivers(tracks):
         box("m4", x_left + offset - 0.5, y_rail, right - x_left - offset + 0.5, y_rail + height)
         label(net, "m4", x_left + offset - 0.5, y_rail, x_left + offset + 1.5, y_rail + 1.0)
     return x_left
+
+
+# Ballast MIM of a line above the channel: its bottom plate on the line through one
+# stub on the driver's track, its top plate to the VSS plane at the inner end
+def draw_ballast(side, y, length, holes):
+    right = (N - 1) * PX + UNIT
+    height = gen.BALLAST_HEIGHT_UM
+    if side == "p":
+        x0 = BALLAST_X
+        stub_x, island = x0 + STUB_X, x0 + length + 0.6 + 0.3
+        island_x = (island, island + 1.9)
+    else:
+        x0 = right - BALLAST_X - length
+        stub_x, island = x0 + length - STUB_X, x0 - 0.6 - 0.3
+        island_x = (island - 1.9, island)
+    place("cmim", {"w": length * 1e-6, "l": height * 1e-6}, x0, y - height / 2)
+    holes.insert(stub(stub_x, y).to_itype(layout.dbu))
+    box("m5", island_x[0], y - 0.95, island_x[1], y + 0.95)
+    xc = (island_x[0] + island_x[1]) / 2
+    box("tv1", xc - 0.21, y - 0.21, xc + 0.21, y + 0.21)
+    bare_via("v4", xc, y)
+    if side == "p":
+        box("tm1", x0 + 0.24, y - 0.95, island_x[1], y + 0.95)
+    else:
+        box("tm1", island_x[0], y - 0.95, x0 + length - 0.24, y + 0.95)
 
 
 # Deglitch MOS capacitor on VREF
@@ -494,12 +591,14 @@ def draw_deglitch(x_left):
 def main():
     started = time.time()
     grid = floor_plan()
+    sizes = {side: gen.line_sizes(side) for side in "pn"}
     draw_capacitors(grid)
     draw_top_plates(grid)
     draw_bridge_returns(grid)
-    tracks = draw_bottom_plates(grid)
-    x_left = draw_drivers(tracks)
+    tracks, holes = draw_bottom_plates(grid)
+    x_left = draw_drivers(tracks, holes, sizes)
     draw_deglitch(x_left)
+    draw_plane(holes)
 
     # Cf trunks up to their labels, then every trunk over its taps
     for side in "pn":
@@ -509,19 +608,26 @@ def main():
     for net, ys in tracks.items():
         x = trunk_x(net)
         box("m2", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+    draw_vss_trunks((N - 1) * PY + 5.9)
 
-    # VSS trunk between each Cf trunk and the drive-line trunks, tied to the VSS rail
-    rail = (N - 1) * PY + 5.9
-    for side in "pn":
-        x = shield_trunk_x(f"cf_{side}")
-        box("m2", x - 0.15, min(tracks[f"cf_{side}"]) - TRACK_PITCH - 0.25, x + 0.15, rail + 0.25)
-        via2(x, rail)
-        via3(x, rail)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)
     print(f"dac_core layout: wrote {GDS} in {time.time() - started:.1f} s")
     write_png()
     print(f"dac_core layout: wrote {PNG}, a generated picture of {GDS}")
+
+
+# Metal4 VSS plane over the array, the channels and the ballasts, with a hole at every stub
+def draw_plane(holes):
+    right = (N - 1) * PX + UNIT
+    plane = db.Region(db.DBox(PLANE_X, -3.6, right - PLANE_X, (N - 1) * PY + 5.2).to_itype(layout.dbu))
+    top.shapes(layer_index["m4"]).insert(plane - holes)
+
+    # Tie the TopMetal1 VSS mesh to the plane below the ring corners
+    for x in (1.0, (N - 1) * PX + 1.0):
+        box("m5", x, -2.9, x + 2.0, -1.2)
+        box("tv1", x + 0.79, -2.26, x + 1.21, -1.84)
+        box("v4", x + 0.905, -2.145, x + 1.095, -1.955)
 
 
 def write_png():

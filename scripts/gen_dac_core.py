@@ -8,6 +8,7 @@ position that the layout script places.
 
 import argparse
 import sys
+from dataclasses import dataclass
 
 # Array lines per side: (drive index, name, units, behind the bridge)
 LINES = [(k, f"t{k:02d}", 8, False) for k in range(15)] + [
@@ -31,6 +32,10 @@ CAP_PERIMETER_FF_UM = 0.04
 GRID_UM = 0.005
 MAX_RESIDUAL_LSB = 0.1
 
+# Largest change of a line's load, and largest coupling between two lines, that the drawn sizes allow
+MAX_LOAD_CHANGE = 0.01
+MAX_COUPLING_FF = 1.0
+
 # Far node of the drawn core in fF (Cx to all but the summing node, Cc to the
 # summing node), read with --extracted from build/extracted/dac_core.spice of
 # `signoff extract signoff/dac_core.toml dac_core`, with the bridges drawn at
@@ -41,17 +46,34 @@ EXTRACTED_FF = {
 }
 
 
-# Parasitic capacitance of each bottom-plate line in fF (plates, tracks and
-# coupling to other lines), read with --extracted from the same extraction as
-# the far node
+# Parasitic capacitance of each bottom-plate line in fF, read with --extracted:
+# every extracted capacitor on the line except those to its far node, and
+# those to the far node (lines behind the bridge only)
 LINE_WIRE_FF = {
-    "p": [100.7, 120.3, 118.9, 116.4, 100.3, 100.7, 118.9, 118.9, 119.1, 101.7, 108.5, 129.5, 129.6, 129.7, 111.5, 76.3, 89.2, 34.7, 50.5, 55.2, 41.6],
-    "n": [100.1, 122.5, 126.0, 118.6, 99.1, 100.3, 118.1, 117.8, 117.9, 99.7, 106.5, 128.3, 128.4, 128.6, 109.4, 74.3, 85.7, 32.0, 51.0, 57.0, 42.7],
+    "p": [157.7, 158.6, 169.9, 166.6, 171.0, 183.8, 188.5, 189.4, 193.8, 194.7, 211.2, 212.1, 216.8, 217.5, 222.1, 107.0, 70.5, 68.3, 71.4, 58.8, 55.6],
+    "n": [157.9, 158.8, 170.1, 166.8, 171.2, 184.1, 188.7, 189.5, 194.1, 195.0, 211.4, 212.4, 217.0, 217.7, 222.3, 109.5, 73.0, 70.9, 77.1, 64.4, 56.8],
+}
+LINE_FAR_FF = {
+    "p": [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2.0, 1.0, 0.5],
+    "n": [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2.0, 1.0, 0.5],
 }
 
-# Driver resistor of 0.5 um of rhigh width per unit at the thermometer lines' load per unit
+# Line sizing. The reference is a thermometer unit: 0.5 um of rhigh width and
+# one driver finger of 0.3 um (NMOS) and 0.6 um (PMOS) for each unit of its load.
 RESISTOR_UM_PER_UNIT = 0.5
-MAX_RC_SPREAD = 0.05
+RESISTOR_LENGTH_UM = 20.0
+DRIVER_UM_PER_UNIT = (0.3, 0.6)
+
+# rhigh's own capacitance at each end in fF, from the kit model at 20 um length
+RESISTOR_END_FF = (0.52, 0.96)
+
+# Ballast MIM to VSS, one per line, 6 um high; none below the kit's smallest plate
+BALLAST_HEIGHT_UM = 6.0
+BALLAST_MIN_UM = 1.2
+BALLAST_MAX_UM = 19.5
+
+# Corner of the MIM capacitance, against which every line's delay must track
+MIM_CORNER = 0.1
 
 
 def mim_ff(side_um):
@@ -82,59 +104,187 @@ def bridge_side_um(side):
     return side_for(bridge_target_ff(values["cx"], values["cc"]))
 
 
-def line_load_ff(side, k, wire_ff):
-    """Load that line k's driver resistor charges, in fF.
 
-    A line behind the bridge sees its units in series with the rest of the far node.
+def resistor_end_ff(width_um):
+    return RESISTOR_END_FF[0] + RESISTOR_END_FF[1] * width_um
+
+
+def ballast_ff(length_um):
+    return mim_rect_ff(length_um, BALLAST_HEIGHT_UM)
+
+
+def mim_rect_ff(w_um, l_um):
+    return CAP_AREA_FF_UM2 * w_um * l_um + CAP_PERIMETER_FF_UM * 2 * (w_um + l_um)
+
+
+def ballast_length_um(target_ff, strict=True):
+    """Plate length of a ballast of at least BALLAST_MIN_UM, or 0 for none."""
+    if target_ff <= ballast_ff(BALLAST_MIN_UM) / 2:
+        return 0.0
+    a = CAP_AREA_FF_UM2 * BALLAST_HEIGHT_UM + 2 * CAP_PERIMETER_FF_UM
+    length = (target_ff - 2 * CAP_PERIMETER_FF_UM * BALLAST_HEIGHT_UM) / a
+    length = max(BALLAST_MIN_UM, round(length / GRID_UM) * GRID_UM)
+    if strict and length > BALLAST_MAX_UM:
+        raise ValueError(f"a ballast of {target_ff:.1f} fF does not fit the {BALLAST_MAX_UM} um slot")
+    return length
+
+
+@dataclass
+class LineSize:
+    """Drawn sizes of one line and the loads they were computed from, in fF and um."""
+
+    wire: float
+    far: float
+    plates: float
+    ballast_um: float
+    resistor_um: float
+    fingers: int
+    nmos_um: float
+    pmos_um: float
+
+    @property
+    def ballast(self):
+        return ballast_ff(self.ballast_um) if self.ballast_um else 0.0
+
+
+class LineModel:
+    """First-order delay of every line's charge into its summing node.
+
+    A line in front of the bridge delivers its charge with the delay of its
+    own RC. A line behind it shares charge through the floating far node with
+    the other far lines, which makes its delay its own RC less a term common
+    to the group, so the far lines are matched as a group. Delays are in units
+    of the reference resistor (0.5 um of rhigh) times 1 fF.
     """
-    _, _, units, behind = LINES[k]
-    plates = units * mim_ff(UNIT_SIDE_UM)
-    if behind:
+
+    def __init__(self, side, wire, far):
+        self.wire = wire[side]
+        self.far = far[side]
         values = EXTRACTED_FF[side]
-        far_total = FAR_UNITS * mim_ff(UNIT_SIDE_UM) + mim_ff(bridge_side_um(side)) + values["cx"] + values["cc"]
-        plates *= (far_total - plates) / far_total
-    return plates + wire_ff
+        self.bridge = mim_ff(bridge_side_um(side))
+        self.far_rest = values["cx"] - sum(self.far) + values["cc"]
+
+    def fixed(self, k, resistor_um):
+        """Load of line k that no MIM corner moves: wiring, far coupling and rhigh's own end."""
+        return self.wire[k] + self.far[k] + resistor_end_ff(resistor_um)
+
+    def coupled(self, k, mim=1.0):
+        """Capacitance from far line k's bottom plates to the far node."""
+        return mim * LINES[k][2] * mim_ff(UNIT_SIDE_UM) + self.far[k]
+
+    def far_total(self, mim=1.0):
+        return self.far_rest + mim * self.bridge + sum(mim * LINES[k][2] * mim_ff(UNIT_SIDE_UM) + self.far[k]
+                                                       for k in FAR_LINES)
+
+    def loads(self, sizes, mim=1.0):
+        return [self.fixed(k, s.resistor_um) + mim * (s.plates + s.ballast) for k, s in enumerate(sizes)]
+
+    def delays(self, sizes, mim=1.0):
+        load = self.loads(sizes, mim)
+        resistance = [RESISTOR_UM_PER_UNIT / s.resistor_um for s in sizes]
+        shared = sum(self.coupled(k, mim) ** 2 * resistance[k] for k in FAR_LINES) / self.far_total(mim)
+        return [resistance[k] * load[k] - (shared if LINES[k][3] else 0.0) for k in range(len(LINES))]
+
+    def sharing(self, sizes):
+        """Share of the far lines' own RC that the far node takes back (kappa)."""
+        load = self.loads(sizes)
+        return sum(self.coupled(k) ** 2 / load[k] for k in FAR_LINES) / self.far_total()
 
 
-def reference_load_ff(wire):
-    """Load per unit of the thermometer lines, averaged over both sides."""
-    loads = [line_load_ff(side, k, wire[side][k]) / 8 for side in "pn" for k in range(15)]
+FAR_LINES = [k for k, _, _, behind in LINES if behind]
+
+
+def reference_ff(wire=None):
+    """Load per unit of the thermometer lines, averaged over both sides, without ballast."""
+    wire = wire or LINE_WIRE_FF
+    loads = [(wire[side][k] + resistor_end_ff(4.0) + 8 * mim_ff(UNIT_SIDE_UM)) / 8 for side in "pn" for k in range(15)]
     return sum(loads) / len(loads)
 
 
-def resistor_width_um(side, k, wire=None):
-    """rhigh width that gives line k the same RC as every other line, on a 0.01 um grid."""
+def lightest_share(wire=None):
+    """Wiring's share of the load of the lightest-wired thermometer element."""
     wire = wire or LINE_WIRE_FF
-    width = RESISTOR_UM_PER_UNIT * line_load_ff(side, k, wire[side][k]) / reference_load_ff(wire)
-    return round(width, 2)
+    plates = 8 * mim_ff(UNIT_SIDE_UM)
+    return min((wire[s][k] + resistor_end_ff(4.0)) / (wire[s][k] + resistor_end_ff(4.0) + plates)
+               for s in "pn" for k in range(15))
 
 
-def read_line_wire(path):
-    """Parasitic capacitance of every bottom-plate line from an extracted netlist, in fF."""
-    found = {side: [0.0] * len(LINES) for side in "pn"}
-    counts = {side: [0] * len(LINES) for side in "pn"}
-    for nodes, value in capacitors(path):
-        for node in nodes:
-            if node.startswith("bot_") and node[4] in "pn" and node[5:].isdigit():
-                found[node[4]][int(node[5:])] += value * 1e15
-                counts[node[4]][int(node[5:])] += 1
-    for side in "pn":
-        for k in range(len(LINES)):
-            if counts[side][k] == 0:
-                raise ValueError(f"{path}: no parasitic capacitor on bot_{side}{k}")
-    return found
+def driver_fingers(resistor_um):
+    """Fingers and finger widths of a line's driver for its rhigh width, on a 10 nm grid."""
+    # Keep every finger at 0.3 um or wider, because the kit's PCell leaves a narrower
+    # finger that is off the 10 nm grid without contacts
+    units = resistor_um / RESISTOR_UM_PER_UNIT
+    fingers = max(1, int(units))
+    nmos, pmos = (round(width * units / fingers, 2) for width in DRIVER_UM_PER_UNIT)
+    return fingers, nmos, pmos
 
 
-def check_resistors(wire, source):
-    """Compare each line's RC with the drawn widths against the reference."""
-    worst = 0.0
-    for side in "pn":
-        for k in range(len(LINES)):
-            wanted = RESISTOR_UM_PER_UNIT * line_load_ff(side, k, wire[side][k]) / reference_load_ff(wire)
-            spread = wanted / resistor_width_um(side, k) - 1
-            worst = max(worst, abs(spread))
-    print(f"gen_dac_core: line RC, {source}: worst spread {worst * 100:.1f} %", file=sys.stderr)
-    return worst <= MAX_RC_SPREAD
+def size_side(side, wire=None, far=None):
+    """Ballast, rhigh and drivers of every line of one side.
+
+    Every line in front of the bridge gets a ballast MIM to VSS that brings the
+    wiring's share of its load down to that of the lightest-wired thermometer
+    element, so that the kit's MIM corner moves every line's delay alike. The
+    far lines take the share that makes their group delay track the others
+    over the MIM corner, found by bisection. The rhigh width then gives every
+    line the delay of the reference unit, and the drivers follow the rhigh
+    width so that their share of each line's resistance is the same.
+    """
+    wire = wire or LINE_WIRE_FF
+    far = far or LINE_FAR_FF
+    model = LineModel(side, wire, far)
+    reference = reference_ff(wire)
+    lightest = lightest_share(wire)
+
+    def sizes_for(far_share, strict=True):
+        sizes = []
+        for k, (_, _, units, behind) in enumerate(LINES):
+            plates = units * mim_ff(UNIT_SIDE_UM)
+            share = far_share if behind else lightest
+            size = LineSize(wire[side][k], far[side][k], plates, 0.0, RESISTOR_UM_PER_UNIT * units, 1, 0.0, 0.0)
+            for _ in range(8):
+                fixed = model.fixed(k, size.resistor_um)
+                size.ballast_um = ballast_length_um(fixed / share - fixed - plates, strict)
+                size.resistor_um = RESISTOR_UM_PER_UNIT * (fixed + plates + size.ballast) / reference
+            sizes.append(size)
+
+        # Give the far lines one RC, long enough that the shared term leaves the reference delay
+        for _ in range(8):
+            kappa = model.sharing(sizes)
+            for k in FAR_LINES:
+                load = model.loads(sizes)[k]
+                sizes[k].resistor_um = RESISTOR_UM_PER_UNIT * load * (1 - kappa) / reference
+        for size in sizes:
+            size.resistor_um = round(size.resistor_um / GRID_UM) * GRID_UM
+            size.fingers, size.nmos_um, size.pmos_um = driver_fingers(size.resistor_um)
+        return sizes
+
+    def far_drift(far_share):
+        sizes = sizes_for(far_share, strict=False)
+        mim = 1 + MIM_CORNER
+        group = [model.delays(sizes, mim)[k] / model.delays(sizes)[k] for k in FAR_LINES]
+        return sum(group) / len(group) - (lightest + (1 - lightest) * mim)
+
+    # More ballast on the far lines makes their group drift more with the MIM corner
+    low, high = 0.02, lightest
+    if far_drift(low) < 0:
+        return sizes_for(low)
+    for _ in range(30):
+        middle = (low + high) / 2
+        if far_drift(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return sizes_for(low)
+
+
+def line_sizes(side):
+    """Drawn sizes of every line of one side, from the committed loads."""
+    return size_side(side)
+
+
+def resistor_width_um(side, k):
+    return line_sizes(side)[k].resistor_um
 
 
 def capacitors(path):
@@ -194,10 +344,10 @@ def side_lines(side):
     far = f"far_{side}"
 
     out.append(f"* {side} side drivers")
-    for k, name, units, _ in LINES:
-        wn = 0.3 * units
-        wp = 0.6 * units
-        wr = resistor_width_um(side, k)
+    for (k, name, units, _), size in zip(LINES, line_sizes(side)):
+        fingers = size.fingers
+        wn = size.nmos_um * fingers
+        wp = size.pmos_um * fingers
         din = f"drive_{side}{k}"
         pre = f"pre_{side}{k}"
         drv = f"drv_{side}{k}"
@@ -205,19 +355,24 @@ def side_lines(side):
         first = k == 0
         note = lambda text: f" ; {text}" if first else ""
         out.append(
-            f"XMPN_{side}{k} {pre} {din} vss vss sg13_lv_nmos w={wn:.2f}u l=0.13u ng={units}"
-            + note("pre-driver, one finger per unit so every line has the same delay")
+            f"XMPN_{side}{k} {pre} {din} vss vss sg13_lv_nmos w={wn:.2f}u l=0.13u ng={fingers}"
+            + note("pre-driver, scaled with the driver so every line has the same delay")
         )
-        out.append(f"XMPP_{side}{k} {pre} {din} dvdd dvdd sg13_lv_pmos w={wp:.2f}u l=0.13u ng={units}")
+        out.append(f"XMPP_{side}{k} {pre} {din} dvdd dvdd sg13_lv_pmos w={wp:.2f}u l=0.13u ng={fingers}")
         out.append(
-            f"XMDN_{side}{k} {drv} {pre} vss vss sg13_lv_nmos w={wn:.2f}u l=0.13u ng={units}"
-            + note("VREF driver, one finger per unit")
+            f"XMDN_{side}{k} {drv} {pre} vss vss sg13_lv_nmos w={wn:.2f}u l=0.13u ng={fingers}"
+            + note("VREF driver, scaled with the rhigh width so its share of the line's resistance is fixed")
         )
-        out.append(f"XMDP_{side}{k} {drv} {pre} vref vref sg13_lv_pmos w={wp:.2f}u l=0.13u ng={units}")
+        out.append(f"XMDP_{side}{k} {drv} {pre} vref vref sg13_lv_pmos w={wp:.2f}u l=0.13u ng={fingers}")
         out.append(
-            f"XRD_{side}{k} {drv} {bot} vss rhigh w={wr:.2f}u l=20u"
-            + note("width set by the line's extracted load, so that every line has the same RC")
+            f"XRD_{side}{k} {drv} {bot} vss rhigh w={size.resistor_um:.3f}u l=20u"
+            + note("width set by the line's extracted load, so that every line's charge arrives together")
         )
+        if size.ballast_um:
+            out.append(
+                f"XCL_{side}{k} vss {bot} cap_cmim w={size.ballast_um:.3f}u l={BALLAST_HEIGHT_UM:g}u"
+                + note("ballast, so that wiring is the same share of every line's load")
+            )
 
     out.append("")
     out.append(f"* {side} side array")
@@ -270,21 +425,79 @@ def netlist():
     return "\n".join(out) + "\n"
 
 
+def read_line_loads(path):
+    """Wiring of every bottom-plate line from an extracted netlist, in fF.
+
+    Returns (wire, far, coupling): each line's capacitors to everything but its
+    far node, those to its far node, and the largest coupling between two lines
+    with the pair.
+    """
+    wire = {side: [0.0] * len(LINES) for side in "pn"}
+    far = {side: [0.0] * len(LINES) for side in "pn"}
+    counts = {side: [0] * len(LINES) for side in "pn"}
+    pairs = {}
+    for nodes, value in capacitors(path):
+        lines = sorted(node for node in nodes if node.startswith("bot_") and node[4] in "pn" and node[5:].isdigit())
+        if len(lines) == 2:
+            pairs[tuple(lines)] = pairs.get(tuple(lines), 0.0) + value * 1e15
+        for node in lines:
+            side, k = node[4], int(node[5:])
+            key = far if f"far_{side}" in nodes else wire
+            key[side][k] += value * 1e15
+            counts[side][k] += 1
+    for side in "pn":
+        for k in range(len(LINES)):
+            if counts[side][k] == 0:
+                raise ValueError(f"{path}: no parasitic capacitor on bot_{side}{k}")
+    coupling = max(((value, pair) for pair, value in pairs.items()), default=(0.0, None))
+    return wire, far, coupling
+
+
+def check_loads(path):
+    """Compare the committed line loads with an extraction; print both tables when they differ."""
+    wire, far, (coupling, pair) = read_line_loads(path)
+    print(f"gen_dac_core: largest coupling between two lines {coupling:.3f} fF ({pair})", file=sys.stderr)
+    worst = 0.0
+    for side in "pn":
+        for k in range(len(LINES)):
+            for table, found in ((LINE_WIRE_FF, wire), (LINE_FAR_FF, far)):
+                worst = max(worst, abs(found[side][k] - table[side][k]) / max(10.0, table[side][k]))
+    print(f"gen_dac_core: line loads of {path} differ from the committed ones by up to {worst * 100:.2f} %",
+          file=sys.stderr)
+    if worst > MAX_LOAD_CHANGE:
+        for name, found in (("LINE_WIRE_FF", wire), ("LINE_FAR_FF", far)):
+            print(f"{name} = {{", file=sys.stderr)
+            for side in "pn":
+                print(f'    "{side}": [{", ".join(f"{value:.2f}" for value in found[side])}],', file=sys.stderr)
+            print("}", file=sys.stderr)
+    ok = True
+    if coupling > MAX_COUPLING_FF:
+        print(f"gen_dac_core: lines {pair} couple {coupling:.2f} fF, over {MAX_COUPLING_FF} fF", file=sys.stderr)
+        ok = False
+    if worst > MAX_LOAD_CHANGE:
+        print(f"gen_dac_core: update LINE_WIRE_FF and LINE_FAR_FF from the tables above and redraw", file=sys.stderr)
+        ok = False
+    return ok
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", nargs="?", default="cells/dac_core.spice")
     parser.add_argument("--extracted", help="extracted dac_core netlist to read Cx, Cc and the line loads from")
     args = parser.parse_args()
 
-    # Check the drawn bridges and resistors against the committed loads, and against an extraction if given
-    if not check_resistors(LINE_WIRE_FF, "committed values"):
-        sys.exit(f"gen_dac_core: line RC spread over {MAX_RC_SPREAD * 100:g} % for the committed loads")
+    # Check the drawn bridges against the committed far node, and both against an extraction if given
+    try:
+        for side in "pn":
+            line_sizes(side)
+    except ValueError as error:
+        sys.exit(f"gen_dac_core: {error}")
     if not check_bridges(EXTRACTED_FF, "committed values"):
         sys.exit(f"gen_dac_core: bridge residual over {MAX_RESIDUAL_LSB} LSB for the committed far node")
     if args.extracted:
         try:
             far_ff = read_far_node(args.extracted)
-            wire = read_line_wire(args.extracted)
+            loads_ok = check_loads(args.extracted)
         except (OSError, ValueError) as error:
             sys.exit(f"gen_dac_core: {error}")
         if not check_bridges(far_ff, args.extracted):
@@ -292,11 +505,8 @@ def main():
                 f"gen_dac_core: the bridges drawn leave over {MAX_RESIDUAL_LSB} LSB at the bridge carry with "
                 f"the far node of {args.extracted}; update EXTRACTED_FF and redraw"
             )
-        if not check_resistors(wire, args.extracted):
-            sys.exit(
-                f"gen_dac_core: the drawn driver resistors leave over {MAX_RC_SPREAD * 100:g} % of RC spread with "
-                f"the line loads of {args.extracted}; update LINE_WIRE_FF and redraw"
-            )
+        if not loads_ok:
+            sys.exit(f"gen_dac_core: the drawn lines do not match the loads of {args.extracted}")
     text = netlist()
     with open(args.output, "w") as handle:
         handle.write(text)
