@@ -1,4 +1,4 @@
-"""Charge weights of the array lines and their carry errors.
+"""Charge weights of the array lines, their carry errors and their first moments.
 
 Run as the post script of the weights testbench:
 
@@ -26,18 +26,37 @@ BINARY = range(15, 21)
 # Both sides move at every code, so one side's line carries half its code weight.
 NOMINAL_LSB = [32.0] * THERMOMETER + [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]
 
-# Line schedule of benches/weights.sp: P lines 0 to 20, then N lines 0 to 20
+# Line schedule of benches/weights.sp: P lines 0 to 20, then N lines 0 to 20, rising and then falling
 FIRST_RISE = 1.0e-6
+FIRST_FALL = 3.6e-6
 LINE_STEP = 60e-9
 LEAD = 5e-9
+EDGES = ("rise", "fall")
 
 # One differential LSB of charge at VREF = 1 V, Cu / 8 of a 4 um unit from each side
 LSB_CHARGE = 2 * 24.64e-15 / 8
 
+# Differential output LSB of the whole DAC, for the areas
+LSB_VOLTS = 1.0 / 512
 
-def rise_time(side: str, line: int) -> float:
-    """Return the time at which a line's drive input rises."""
-    return FIRST_RISE + (SIDES.index(side) * LINES + line) * LINE_STEP
+# Mid-scale step 511 to 512 and the one-LSB step 512 to 513, as (side, line, edge)
+MID_UP = ([("p", 7, "rise")] + [("p", line, "fall") for line in BINARY]
+          + [("n", 7, "fall")] + [("n", line, "rise") for line in BINARY])
+ONE_UP = [("p", 20, "rise"), ("n", 20, "fall")]
+
+
+def edge_time(side: str, line: int, edge: str) -> float:
+    """Return the time at which a line's drive input starts to rise or fall."""
+    first = {"rise": FIRST_RISE, "fall": FIRST_FALL}[edge]
+    return first + (SIDES.index(side) * LINES + line) * LINE_STEP
+
+
+def check_schedule(time) -> None:
+    """Raise WaveformError unless the record covers every line's window at both edges."""
+    time = np.asarray(time, dtype=float)
+    end = edge_time("n", LINES - 1, "fall") + LINE_STEP - LEAD
+    if time.size < 3 or time[0] > FIRST_RISE - LEAD or time[-1] < end:
+        raise WaveformError(f"the waveform does not cover the line schedule up to {end * 1e9:.0f} ns")
 
 
 def line_charges(time, current_p, current_n) -> dict[str, np.ndarray]:
@@ -47,15 +66,13 @@ def line_charges(time, current_p, current_n) -> dict[str, np.ndarray]:
     of line m (P lines first) drove into sum_p and into sum_n.
     """
     time = np.asarray(time, dtype=float)
-    end = rise_time("n", LINES - 1) + LINE_STEP - LEAD
-    if time.size < 3 or time[0] > FIRST_RISE - LEAD or time[-1] < end:
-        raise WaveformError(f"the waveform does not cover the line schedule up to {end * 1e9:.0f} ns")
+    check_schedule(time)
     charges = {}
     for name, current in (("p", current_p), ("n", current_n)):
         windows = []
         for side in SIDES:
             for line in range(LINES):
-                start = rise_time(side, line) - LEAD
+                start = edge_time(side, line, "rise") - LEAD
                 windows.append(integral(time, current, start, start + LINE_STEP))
         charges[name] = np.array(windows)
     return charges
@@ -98,6 +115,73 @@ def carry_errors(weights: dict[str, np.ndarray]) -> tuple[dict[str, float], floa
     return errors, lsb
 
 
+def line_moments(time, current_p, current_n) -> dict[tuple[str, str], tuple[np.ndarray, np.ndarray]]:
+    """Charge and first moment of the differential output current over each line's window.
+
+    Returns {(side, edge): (charges, moments)}, each of shape (21,), in C and
+    C*s. The output current is i(vsum_p) - i(vsum_n), so a rising P line and
+    a falling N line give positive charge. Each moment is taken about the
+    start of the line's input edge.
+    """
+    time = np.asarray(time, dtype=float)
+    check_schedule(time)
+    output = np.asarray(current_p, dtype=float) - np.asarray(current_n, dtype=float)
+    result = {}
+    for side in SIDES:
+        for edge in EDGES:
+            charges, moments = [], []
+            for line in range(LINES):
+                start = edge_time(side, line, edge)
+                charges.append(integral(time, output, start - LEAD, start - LEAD + LINE_STEP))
+                moments.append(integral(time, (time - start) * output, start - LEAD, start - LEAD + LINE_STEP))
+            result[side, edge] = (np.array(charges), np.array(moments))
+    return result
+
+
+def edge_sign(side: str, edge: str) -> float:
+    """Return the sign of the output charge of a line's edge."""
+    return 1.0 if (side == "p") == (edge == "rise") else -1.0
+
+
+def check_edges(moments, lsb: float) -> None:
+    """Raise WaveformError unless every edge moves its nominal charge, with its sign, within 20 %."""
+    for (side, edge), (charges, _) in moments.items():
+        for line, (value, nominal) in enumerate(zip(charges / lsb, NOMINAL_LSB)):
+            expected = edge_sign(side, edge) * nominal
+            if abs(value - expected) > 0.2 * nominal:
+                raise WaveformError(f"line {side}{line} gives {value:+.3f} LSB at its {edge}, not near {expected:+g}")
+
+
+def reverse(events):
+    """Return the same lines with every edge the other way."""
+    return [(side, line, "fall" if edge == "rise" else "rise") for side, line, edge in events]
+
+
+def step(moments, events, lsb: float) -> tuple[float, float]:
+    """Return the area in V*s and the height in LSB of a step made of the given edges."""
+    charge = sum(moments[side, edge][0][line] for side, line, edge in events)
+    moment = sum(moments[side, edge][1][line] for side, line, edge in events)
+    return -LSB_VOLTS / lsb * moment, charge / lsb
+
+
+def step_areas(moments, lsb: float) -> dict[str, dict[str, float]]:
+    """Areas and heights of the mid-scale and one-LSB steps, up and down.
+
+    The net area is the mid-scale area less the one-LSB area of the same
+    direction, scaled by the ratio of their heights, as the glitch bench takes
+    it. Areas are in V*s and heights in LSB.
+    """
+    steps = {}
+    for name, mid, one in (("up", MID_UP, ONE_UP), ("down", reverse(MID_UP), reverse(ONE_UP))):
+        raw, height = step(moments, mid, lsb)
+        one_area, one_height = step(moments, one, lsb)
+        if abs(one_height) < 0.25:
+            raise WaveformError(f"the one-LSB step {name} is only {one_height:.3f} LSB high")
+        net = raw - one_area * height / one_height
+        steps[name] = {"raw": raw, "height": height, "one": one_area, "one_height": one_height, "net": net}
+    return steps
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
@@ -110,6 +194,9 @@ def main(argv: list[str] | None = None) -> int:
         charges = line_charges(data.time, data.column(0), data.column(1))
         weights = differential_weights(charges)
         errors, lsb = carry_errors(weights)
+        moments = line_moments(data.time, data.column(0), data.column(1))
+        check_edges(moments, lsb)
+        steps = step_areas(moments, lsb)
     except WaveformError as error:
         print(f"weights: error: {error}", file=sys.stderr)
         return 1
@@ -125,6 +212,20 @@ def main(argv: list[str] | None = None) -> int:
     name = list(errors)[where]
     print(f"weights: worst at {name}, {errors[name]:+.4f} LSB")
     print(f"carry_error_lsb = {abs(largest):.6g}")
+
+    # Report the mean delay of every edge and the areas of the steps
+    for side in SIDES:
+        for edge in EDGES:
+            charges, first = moments[side, edge]
+            print(f"weights: {side} {edge} delays ns " + " ".join(f"{value * 1e9:.3f}" for value in first / charges))
+    names = {"up": ("511 to 512", "512 to 513"), "down": ("512 to 511", "513 to 512")}
+    for name, values in steps.items():
+        mid, one = names[name]
+        print(f"weights: {mid} height {values['height']:+.3f} LSB, area {values['raw'] * 1e12:+.3f} pV s")
+        print(f"weights: {one} height {values['one_height']:+.3f} LSB, area {values['one'] * 1e12:+.3f} pV s")
+        print(f"weights: mid-scale {name} net area {values['net'] * 1e12:+.3f} pV s")
+    moment, _ = worst([values["net"] for values in steps.values()])
+    print(f"moment_pvs = {moment * 1e12:.6g}")
     return 0
 
 
