@@ -37,3 +37,23 @@ report_checks -path_delay max -fields {slew cap} -digits 3
 report_checks -path_delay min -fields {slew cap} -digits 3
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# Report the latest arrival of each drive line from the clock's rising edge
+puts "drive arrivals begin"
+set clock [get_clocks clk]
+foreach side {p n} {
+    for {set bit 0} {$bit < 21} {incr bit} {
+        set name "drive_${side}\[$bit\]"
+        set line "drive arrival $name"
+        foreach edge {rise fall} {
+            set ends [find_timing_paths -rise_from $clock -${edge}_to [get_ports $name] -path_delay max]
+            if {[llength $ends] == 1} {
+                append line " $edge [sta::format_time [[lindex $ends 0] data_arrival_time] 5]"
+            } else {
+                append line " $edge none"
+            }
+        }
+        puts $line
+    }
+}
+puts "drive arrivals end"

@@ -28,6 +28,10 @@ LIBERTY = {
 # OpenSTA prints a slack of 1e30 s or more when no path was timed; no real slack comes near 1 us.
 LARGEST_SLACK_NS = 1000.0
 
+# Drive lines whose arrivals are compared, and the corner they are read at
+DRIVE_PORTS = tuple(f"drive_{side}[{bit}]" for side in "pn" for bit in range(21))
+SKEW_CORNER = "slow"
+
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
@@ -80,6 +84,49 @@ def check_constraints(report: str) -> None:
         raise FlowError("no check_setup report")
     if match.group(1).strip():
         raise FlowError("check_setup: " + " ".join(match.group(1).split()))
+
+
+def drive_arrivals(report: str) -> dict[str, dict[str, float]]:
+    """Return the latest rise and fall arrival at every drive port, in ns."""
+    match = re.search(r"^drive arrivals begin\s*$(.*?)^drive arrivals end\s*$", report, re.M | re.S)
+    if not match:
+        raise FlowError("no drive arrival report")
+    arrivals: dict[str, dict[str, float]] = {}
+    for line in match.group(1).splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"drive arrival (\S+) rise (\S+) fall (\S+)", line.strip())
+        if not found:
+            raise FlowError(f"garbled drive arrival line {line.strip()!r}")
+        port, rise, fall = found.groups()
+        if port not in DRIVE_PORTS:
+            raise FlowError(f"arrival at {port}, which is no drive port")
+        if port in arrivals:
+            raise FlowError(f"{port} has two arrival lines")
+        arrivals[port] = {}
+        for edge, text in (("rise", rise), ("fall", fall)):
+            if not NUMBER.fullmatch(text):
+                raise FlowError(f"{port} {edge} arrival reads {text!r}, not a number")
+            value = float(text)
+            if not 0.0 <= value < LARGEST_SLACK_NS:
+                raise FlowError(f"{port} {edge} arrival is {text}, so no path was timed")
+            arrivals[port][edge] = value
+    missing = [port for port in DRIVE_PORTS if port not in arrivals]
+    if missing:
+        raise FlowError(f"no arrival at {len(missing)} of the {len(DRIVE_PORTS)} drive ports: {' '.join(missing)}")
+    return arrivals
+
+
+def drive_skew(arrivals: dict[str, dict[str, float]]) -> tuple[float, str]:
+    """Return the wider spread of the rise and the fall arrivals over the drive ports, in ps, and its edge."""
+    if set(arrivals) != set(DRIVE_PORTS):
+        raise FlowError("the arrivals do not cover exactly the drive ports")
+    spreads = {}
+    for edge in ("rise", "fall"):
+        values = [arrivals[port][edge] for port in DRIVE_PORTS]
+        spreads[edge] = (max(values) - min(values)) * 1000.0
+    edge = max(spreads, key=lambda name: spreads[name])
+    return spreads[edge], edge
 
 
 def route_violations(log: str) -> int:
@@ -150,6 +197,14 @@ def main(argv: list[str] | None = None) -> int:
             report = time_corner(results, corner, report_path, flow_home)
             setup[corner], hold[corner] = corner_slacks(report)
             print(f"flow: {corner} setup slack {setup[corner]:.4f} ns, hold slack {hold[corner]:.4f} ns", flush=True)
+            if corner == SKEW_CORNER:
+                arrivals = drive_arrivals(report)
+
+        # List the drive arrivals and their spread
+        print(f"flow: latest drive arrivals at the {SKEW_CORNER} corner, rise and fall")
+        for port in DRIVE_PORTS:
+            print(f"flow:   {port:12} {arrivals[port]['rise']:.5f} ns  {arrivals[port]['fall']:.5f} ns")
+        skew, skew_edge = drive_skew(arrivals)
 
         # Read the router's count
         print(f"flow: reading {route_log}", flush=True)
@@ -160,10 +215,11 @@ def main(argv: list[str] | None = None) -> int:
         print(f"flow: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"flow: worst setup at {setup_corner}, worst hold at {hold_corner}")
+    print(f"flow: worst setup at {setup_corner}, worst hold at {hold_corner}, wider drive spread on the {skew_edge}")
     print(f"setup_slack_ns = {setup_worst:.4f}")
     print(f"hold_slack_ns = {hold_worst:.4f}")
     print(f"route_violations = {violations}")
+    print(f"drive_skew_ps = {skew:.2f}")
     return 0
 
 
