@@ -72,7 +72,9 @@ def check_annotation(report: str) -> None:
     if len(listed) != count:
         raise FlowError(f"{count} unannotated drivers counted but {len(listed)} listed")
     unconnected = set(re.findall(r"^unconnected driver (\S+)\s*$", report, re.M))
-    loaded = [pin for pin in listed if pin not in unconnected]
+    # The annotation report escapes brackets in instance names (drive_p_flop\[3\]/Q_N) and
+    # get_full_name does not, so both are compared without escapes.
+    loaded = [pin for pin in listed if pin.replace("\\", "") not in unconnected]
     if loaded:
         raise FlowError(f"no parasitics on the driven nets of {' '.join(loaded)}")
 

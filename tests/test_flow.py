@@ -62,6 +62,22 @@ def test_unannotated_driver_with_a_load_fails():
         check_annotation(report)
 
 
+def escaped_driver(report):
+    return report.replace("\n clkload1/X\n", "\n drive_p_flop\\[3\\]/Q_N\n")
+
+
+def test_unconnected_driver_with_brackets_passes():
+    report = escaped_driver(case("flow_timing_slow.rpt")).replace(
+        "unconnected driver clkload1/X", "unconnected driver drive_p_flop[3]/Q_N")
+    check_annotation(report)
+
+
+def test_unannotated_driver_with_brackets_fails():
+    report = escaped_driver(case("flow_timing_slow.rpt")).replace("unconnected driver clkload1/X\n", "")
+    with pytest.raises(FlowError, match=r"drive_p_flop\\\[3\\\]/Q_N"):
+        check_annotation(report)
+
+
 def test_partly_annotated_driver_fails():
     report = case("flow_timing_slow.rpt").replace("Found 0 partially", "Found 2 partially")
     with pytest.raises(FlowError, match="partly"):
