@@ -9,6 +9,12 @@ export VERILOG_FILES = $(abspath $(OLODAC_FLOW_DIR)/../logic/olodac_ctrl.sv)
 export SDC_FILE = $(OLODAC_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Drive lines
+# Each drive bit is its own sg13g2_sdfbbp_1, placed beside its pin and joined to it by a
+# net that no repair may buffer.
+export SYNTH_CANONICALIZE_TCL = $(OLODAC_FLOW_DIR)/synth_drive.tcl
+export IO_CONSTRAINTS = $(OLODAC_FLOW_DIR)/drive_lines.tcl
+
 # Corners
 # The flow repairs only the corners it is given, so it gets both extremes.
 export CORNERS = slow fast
