@@ -374,6 +374,49 @@ ready only after two synchroniser flops. Both corners are timed with the
 flow's single nominal RC extraction, because the platform has one set of
 extraction rules.
 
+Skew of the drive lines
+-----------------------
+
+On the routed logic the latest rise at drive_n[7] and drive_p[7] came 1.092 ns
+and 1.046 ns after the clock's rising edge at the slow corner, against 0.98 to
+1.00 ns for the binary bits, and the 42 drive ports spread over 109.82 ps
+(``signoff sim signoff/olodac.toml flow --corner tt --out
+build/signoff/flow_before``). The kit's only flop with a set input is the scan
+flop sg13g2_sdfbbp_1, which the flow's flop mapping does not use. Each bit
+that resets high (elements 0 to 7) was therefore a sg13g2_dfrbpq_1 that
+stored the inverted bit, with an inverter after Q, and every line had an
+output buffer and a different share of the next-state logic on its net.
+
+Every drive bit is now a sg13g2_sdfbbp_1 of its own, set or cleared by rst_n
+according to its reset value, with nothing between Q and the pin. The pins
+are on the west (drive_p) and east (drive_n) edges, and each flop sits at the
+end of its row beside its pin. The nets are kept from repair buffers. Two
+attempts were made:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - flow.drive_skew_ps
+   * - Set-reset flops beside the pins, hold in the next-state logic
+     - ``flow/run_flow.sh build/flow_try1``
+     - 37.12 ps
+   * - Hold through each flop's own scan input
+     - ``signoff sim signoff/olodac.toml flow --corner tt --out build/signoff/flow_try``
+     - 15.65 ps
+
+In the first attempt the clock reached the 42 flops within 1.4 ps, but the
+hold of each bit was a multiplexer in the next-state logic fed from the line
+itself, so each Q carried 26 to 34 fF, depending on its wire back into the
+logic. Q of sg13g2_sdfbbp_1 slows by about 4.7 ps per fF at the slow corner.
+The bit is now held through the flop's scan multiplexer (SCD tied to Q, SCE
+high while it holds), so each line carries only its pin, its wire and its own
+SCD. The rise arrivals then lie between 1.103 and 1.119 ns and the fall
+arrivals between 1.004 and 1.018 ns. The worst hold slack at a drive port is
+0.145 ns at the fast corner, above the flow's hold margin of 0.1 ns, so no
+repair would have buffered the lines in any case.
+
 SFDR and the refresh slot
 -------------------------
 

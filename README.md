@@ -70,7 +70,27 @@ The block is placed and routed by the kit's stock OpenROAD flow (from `$FLOW_HOM
 
     make flow
 
-The flow works in `build/flow` (set `FLOW_WORK` to change it). On this machine it takes about 75 s of wall time with 2 threads, and the routed block has 422 cells on a 165 µm square die. The worst setup path is the 10 ns bound on rst_n to the registers' reset pins.
+The flow works in `build/flow` (set `FLOW_WORK` to change it). On this machine it takes about 80 to 90 s of wall time with 2 threads. The worst setup path is the 10 ns bound on rst_n to the registers' reset pins.
+
+Each of the 42 drive lines leaves the Q pin of its own sg13g2_sdfbbp_1, the kit's flop with set and reset, and no gate stands between the flop and the pin. A bit that resets high uses the set input and a bit that resets low the reset input. The bit is held through the flop's own scan input, with SCD tied to Q and SCE high while the bit holds, so Q drives its pin and nothing else. The kit's only flop with a set input is this scan flop, which the flow's own flop mapping does not use, and left to itself the flow gave each bit that resets high a flop with reset that stores the inverted bit, followed by an inverter. `flow/synth_drive.tcl` maps the two drive registers with `flow/drive_flops.v` ahead of synthesis, names the flops `drive_p_flop[N]` and `drive_n_flop[N]` and stops unless all 42 lines leave such a flop. `flow/drive_lines.tcl` then places the pins and flops and marks the 42 nets so that no repair buffers them:
+
+| Lines | Pins | Flops |
+|---|---|---|
+| drive_p[20:0] | west edge, Metal3, bit 0 lowest | at the west end of the middle 21 rows, Q toward the pin |
+| drive_n[20:0] | east edge, Metal3, bit 0 lowest | at the east end of the same rows, Q toward the pin |
+
+Bit N of both sides shares a row, and each pin sits on the Metal3 track nearest the middle of its flop's Q, about 17 µm from it. The flow prints the latest rise and fall arrival at every drive port at the slow corner and their spread, `flow.drive_skew_ps` (the wider of the rise and fall spreads over the 42 ports), which the drive_skew row holds to at most 30 ps.
+
+| Figure | Before the matched flops | Now |
+|---|---|---|
+| flow.drive_skew_ps (slow corner) | 109.82 ps | 15.65 ps |
+| setup slack, slow / fast | 7.7186 / 9.0403 ns | 7.6120 / 8.9986 ns |
+| hold slack, slow / fast | 0.3730 / 0.1271 ns | 0.3803 / 0.1306 ns |
+| route violations | 0 | 0 |
+| cells (components after routing) | 446 | 376 |
+| die | 169.1 µm square | 167.3 µm square |
+
+Both columns come from `signoff sim signoff/olodac.toml flow --corner tt`, in `build/signoff/flow_before` on the logic with the flow's own flop mapping and in `build/signoff/flow_try` on the present one.
 
 ## Tools
 
