@@ -63,7 +63,7 @@ VSS_TRUNKS = CF_TRUNK + 2
 # Drivers left of the channel, and each line's ballast MIM above the channel
 RHIGH_END_X = -31.6
 BALLAST_X = -30.2
-PLANE_X = -31.2
+PLANE_X = -31.5
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -112,6 +112,13 @@ def place(kind, params, x, y, rotation=0, cell=None):
     (cell or top).insert(db.DCellInstArray(pcells[key].cell_index(), trans))
 
 
+def pcell_box(variant, name):
+    """Bounding box of one layer of a placed PCell variant, in its own um."""
+    kind, params = variant
+    cell = pcells[(kind, tuple(sorted(params.items())))]
+    return db.Region(cell.begin_shapes_rec(layer_index[name])).bbox().to_dtype(layout.dbu)
+
+
 def far(side):
     return f"far_{side}"
 
@@ -142,9 +149,11 @@ def floor_plan():
                 put(22 - row, 22 - col, side, f"sum_{side}", f"bot_{side}{k}")
 
     # Binary bits in the row beside the middle one, each symmetric about the centre column:
-    # b5 at both row ends, b4 either side of the centre, b3 in it
+    # b5 in two pairs, b4 either side of the centre, b3 in it. b5 stays five columns from
+    # the row ends, because the bridge's return to the summing-node bus runs beside the
+    # first four units of the row and couples into their bottom plates.
     for side, row in (("p", 10), ("n", 12)):
-        for cols, k in (((0, 1, 21, 22), 15), ((10, 12), 16), ((11,), 17)):
+        for cols, k in (((5, 6, 16, 17), 15), ((10, 12), 16), ((11,), 17)):
             for col in cols:
                 put(row, col, side, f"sum_{side}", f"bot_{side}{k}")
 
@@ -382,7 +391,7 @@ def draw_vss_trunks(rail_y):
 # Driver line: pre-driver on DVDD, driver on VREF, rhigh to the bottom plates
 FINGER = 0.51
 DRIVER_X = 7.0
-RHIGH_X = 33.4
+RHIGH_X = 35.0
 SPINES = {"dvdd": 1.0, "vss": 3.0, "vref": DRIVER_X + 2.0}
 
 
@@ -416,10 +425,11 @@ def inverter(cell, x0, fingers, wn, wp):
     box("m2", x0 + 0.07 + FINGER - 0.2, wn + 0.2, end, wn + 0.9, cell)
     box("m1", x0 - 0.2, top + 0.3, x0 + max(width + 0.2, 2.4), top + 0.6, cell)
 
-    # Well tie above the supply rail
-    place("ntap1", {"w": 1e-6, "l": 1e-6}, x0, top + 0.8, cell=cell)
-    box("m1", x0 + 0.08, top + 0.6, x0 + 0.92, top + 0.85, cell)
-    box("nwell", x0 - 0.31, yp - 0.31, x0 + max(width, 1.0) + 0.31, top + 2.04, cell)
+    # Well tie on the supply rail. The well stays under 3 um high, where the rule
+    # deck would generate a buried layer under it.
+    place("ntap1", {"w": 1e-6, "l": 0.6e-6}, x0, top + 0.5, cell=cell)
+    box("m1", x0 + 0.08, top + 0.6, x0 + 0.92, top + 0.7, cell)
+    box("nwell", x0 - 0.31, yp - 0.31, x0 + max(width, 1.0) + 0.31, top + 1.34, cell)
     return end
 
 
@@ -437,7 +447,8 @@ def driver_cell(size):
     box("m2", -1.6, bar - 0.2, -0.23, bar + 0.2, cell)
     box("m2", pre_out, wn + 0.2, DRIVER_X - 0.23, wn + 0.9, cell)
     via1(DRIVER_X - 0.42, bar, cell)
-    place("rhigh", {"w": width * 1e-6, "l": 20e-6}, RHIGH_X, bar - width / 2, rotation=90, cell=cell)
+    place("rhigh", {"w": width * 1e-6, "l": 20e-6}, RHIGH_X, round((bar - width / 2) / 0.005) * 0.005,
+          rotation=90, cell=cell)
     box("v1", RHIGH_X - 20.375, bar - 0.095, RHIGH_X - 20.185, bar + 0.095, cell)
     box("m2", drv_out, wn + 0.2, RHIGH_X - 20.08, wn + 0.9, cell)
     box("v1", RHIGH_X + 0.185, bar - 0.095, RHIGH_X + 0.375, bar + 0.095, cell)
@@ -532,9 +543,9 @@ def draw_drivers(tracks, holes, sizes):
 
 # Ballast MIM of a line above the channel: its bottom plate on the line through one
 # stub on the driver's track, its top plate to the VSS plane at the inner end
-def draw_ballast(side, y, length, holes):
+def draw_ballast(side, y, geometry, holes):
     right = (N - 1) * PX + UNIT
-    height = gen.BALLAST_HEIGHT_UM
+    length, height = geometry
     if side == "p":
         x0 = BALLAST_X
         stub_x, island = x0 + STUB_X, x0 + length + 0.6 + 0.3
@@ -543,16 +554,21 @@ def draw_ballast(side, y, length, holes):
         x0 = right - BALLAST_X - length
         stub_x, island = x0 + length - STUB_X, x0 - 0.6 - 0.3
         island_x = (island - 1.9, island)
-    place("cmim", {"w": length * 1e-6, "l": height * 1e-6}, x0, y - height / 2)
+    y0 = round((y - height / 2) / 0.005) * 0.005
+    place("cmim", {"w": length * 1e-6, "l": height * 1e-6}, x0, y0)
     holes.insert(stub(stub_x, y).to_itype(layout.dbu))
     box("m5", island_x[0], y - 0.95, island_x[1], y + 0.95)
     xc = (island_x[0] + island_x[1]) / 2
     box("tv1", xc - 0.21, y - 0.21, xc + 0.21, y + 0.21)
     bare_via("v4", xc, y)
+
+    # Cover the PCell's own top-plate pad, so that no narrow piece of it stands out
+    pad = pcell_box(("cmim", {"w": length * 1e-6, "l": height * 1e-6}), "tm1").moved(x0, y0)
+    low, high = min(y - 0.95, pad.bottom), max(y + 0.95, pad.top)
     if side == "p":
-        box("tm1", x0 + 0.24, y - 0.95, island_x[1], y + 0.95)
+        box("tm1", pad.left, low, island_x[1], high)
     else:
-        box("tm1", island_x[0], y - 0.95, x0 + length - 0.24, y + 0.95)
+        box("tm1", island_x[0], low, pad.right, high)
 
 
 # Deglitch MOS capacitor on VREF
@@ -621,6 +637,13 @@ def main():
 def draw_plane(holes):
     right = (N - 1) * PX + UNIT
     plane = db.Region(db.DBox(PLANE_X, -3.6, right - PLANE_X, (N - 1) * PY + 5.2).to_itype(layout.dbu))
+
+    # Cut the plane between the channels and the array at every row gap, where no
+    # track runs, so that no part of it is wider than the 30 um that needs slits
+    for g in range(N - 1):
+        y = driver_y(g)
+        for x in (TRUNK_X0 + 0.8, right - TRUNK_X0 - 0.8):
+            holes.insert(db.DBox(x - 0.4, y - 1.0, x + 0.4, y + 1.0).to_itype(layout.dbu))
     top.shapes(layer_index["m4"]).insert(plane - holes)
 
     # Tie the TopMetal1 VSS mesh to the plane below the ring corners

@@ -116,6 +116,7 @@ class Side:
     sum_fixed: float = 0.0
     feedback_wire: float = 0.0
     feedback_cross: float = 0.0
+    ballast: list = field(default_factory=lambda: [None] * LINES)
 
     @property
     def far_fixed(self) -> float:
@@ -125,6 +126,10 @@ class Side:
     def geometries(self) -> list[tuple[float, float]]:
         """Every unit of the side in draw order: lines, bridge, Cf."""
         return [unit for line in self.lines for unit in line] + [self.bridge] + list(self.feedback)
+
+    def ballasts(self) -> list[tuple[float, float]]:
+        """The ballast MIM of every line that has one."""
+        return [item for item in self.ballast if item is not None]
 
 
 @dataclass
@@ -141,14 +146,16 @@ def read_array(path: str | Path) -> Array:
 
     The first node of a cap_cmim is its top plate. Units on sum_s or far_s
     with their bottom plate on bot_sK belong to line K, far_s to sum_s is the
-    bridge, sum_s to cf_s is Cf, and a unit with both plates on one net is a
-    dummy. Any other cap_cmim, or a line without units, is an error.
+    bridge, sum_s to cf_s is Cf, vss to bot_sK is line K's ballast (one at
+    most), and a unit with both plates on one net is a dummy. Any other
+    cap_cmim, or a line without units, is an error.
     """
     body = subcircuit_lines(path)
     units = {side: [[] for _ in range(LINES)] for side in SIDES}
     plates = {side: [set() for _ in range(LINES)] for side in SIDES}
     bridges = {side: [] for side in SIDES}
     feedback = {side: [] for side in SIDES}
+    ballasts = {side: [None] * LINES for side in SIDES}
     wires: dict[frozenset, float] = {}
     dummies = 0
     found = 0
@@ -209,6 +216,12 @@ def read_array(path: str | Path) -> Array:
             elif top == f"sum_{side}" and bottom == f"cf_{side}":
                 feedback[side].append(geometry)
                 placed = True
+            elif top == "vss" and line_match and line_match.group(1) == side:
+                index = int(line_match.group(2))
+                if index >= LINES or ballasts[side][index] is not None:
+                    raise ModelError(f"{where}: a second ballast or no drive line on {bottom}")
+                ballasts[side][index] = geometry
+                placed = True
         if not placed:
             raise ModelError(f"{where}: cap_cmim from {top} to {bottom} is not part of the array")
 
@@ -232,6 +245,7 @@ def read_array(path: str | Path) -> Array:
             on_far=[plates[side][index] == {f"far_{side}"} for index in range(LINES)],
             bridge=bridges[side][0],
             feedback=feedback[side],
+            ballast=ballasts[side],
         )
 
     _add_wiring(sides, wires)
@@ -598,8 +612,9 @@ def settling_time_constant(beta: float, parameters: Parameters) -> float:
 def line_loads(array: Array, parameters: Parameters) -> np.ndarray:
     """Capacitance that each of the 42 drivers charges, nominal.
 
-    A line on the summing node sees its units and its wiring. A line behind
-    the bridge sees its units in series with the rest of the far node.
+    A line on the summing node sees its units, its ballast and its wiring. A
+    line behind the bridge sees its units in series with the rest of the far
+    node, and its ballast and wiring.
     """
     caps = capacitors(array, parameters)
     loads = np.zeros(2 * LINES)
@@ -610,7 +625,9 @@ def line_loads(array: Array, parameters: Parameters) -> np.ndarray:
             units = sum(nominal_capacitance(item, parameters) for item in line)
             if record.on_far[index]:
                 units *= (total - units) / total
-            loads[offset * LINES + index] = units + record.line_wire[index]
+            ballast = record.ballast[index]
+            extra = nominal_capacitance(ballast, parameters) if ballast is not None else 0.0
+            loads[offset * LINES + index] = units + extra + record.line_wire[index]
     return loads
 
 

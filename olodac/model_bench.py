@@ -445,7 +445,7 @@ def gather_parameters(workdir: str | Path, environment: dict | None = None) -> d
     # Array and devices from the netlist
     array = model.read_array(netlist)
     devices = read_line_devices(netlist)
-    geometries = sorted({unit for side in SIDES for unit in array.sides[side].geometries()})
+    geometries = sorted({unit for side in SIDES for unit in array.sides[side].geometries() + array.sides[side].ballasts()})
     sigma_pct, sigma_source = mismatch_sigma(environment.get("PDK_ROOT", "/opt/pdk"))
 
     # Drivers, series resistors and units

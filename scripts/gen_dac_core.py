@@ -50,26 +50,32 @@ EXTRACTED_FF = {
 # every extracted capacitor on the line except those to its far node, and
 # those to the far node (lines behind the bridge only)
 LINE_WIRE_FF = {
-    "p": [157.7, 158.6, 169.9, 166.6, 171.0, 183.8, 188.5, 189.4, 193.8, 194.7, 211.2, 212.1, 216.8, 217.5, 222.1, 107.0, 70.5, 68.3, 71.4, 58.8, 55.6],
-    "n": [157.9, 158.8, 170.1, 166.8, 171.2, 184.1, 188.7, 189.5, 194.1, 195.0, 211.4, 212.4, 217.0, 217.7, 222.3, 109.5, 73.0, 70.9, 77.1, 64.4, 56.8],
+    "p": [157.74, 158.58, 169.77, 166.12, 170.92, 184.06, 188.65, 189.58, 194.10, 194.96, 211.48, 212.41, 216.98, 217.75, 222.30, 89.84, 70.68, 68.49, 71.68, 59.02, 55.85],
+    "n": [157.95, 158.79, 169.98, 166.35, 171.16, 184.28, 188.85, 189.76, 194.31, 195.17, 211.71, 212.62, 217.20, 217.97, 222.49, 92.54, 73.20, 71.13, 77.37, 64.67, 57.08],
 }
 LINE_FAR_FF = {
-    "p": [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2.0, 1.0, 0.5],
-    "n": [0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 2.0, 1.0, 0.5],
+    "p": [0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 2.01, 1.02, 0.49],
+    "n": [0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 2.00, 1.02, 0.49],
 }
 
-# Line sizing. The reference is a thermometer unit: 0.5 um of rhigh width and
-# one driver finger of 0.3 um (NMOS) and 0.6 um (PMOS) for each unit of its load.
-RESISTOR_UM_PER_UNIT = 0.5
+# Line sizing. The reference is a thermometer unit: 0.49 um of effective rhigh
+# width and one driver finger of 0.3 um (NMOS) and 0.6 um (PMOS) for each unit of
+# its load. The kit's rhigh conducts as if 0.08 um narrower than drawn (weff and xw
+# of its model), which a narrow resistor must make up.
+RESISTOR_UM_PER_UNIT = 0.49
+RESISTOR_WIDTH_OFFSET_UM = 0.08
 RESISTOR_LENGTH_UM = 20.0
 DRIVER_UM_PER_UNIT = (0.3, 0.6)
+DRIVER_MAX_STRETCH = 2.0
 
 # rhigh's own capacitance at each end in fF, from the kit model at 20 um length
 RESISTOR_END_FF = (0.52, 0.96)
 
-# Ballast MIM to VSS, one per line, 6 um high; none below the kit's smallest plate
+# Ballast MIM to VSS, 6 um high, or 2.2 um long and lower when small. Its top plate's
+# TopMetal1 must stay 1.64 um wide, and a ballast under half the smallest plate is left out.
 BALLAST_HEIGHT_UM = 6.0
-BALLAST_MIN_UM = 1.2
+BALLAST_MIN_UM = 2.2
+BALLAST_MIN_HEIGHT_UM = 2.0
 BALLAST_MAX_UM = 19.5
 
 # Corner of the MIM capacitance, against which every line's delay must track
@@ -109,24 +115,37 @@ def resistor_end_ff(width_um):
     return RESISTOR_END_FF[0] + RESISTOR_END_FF[1] * width_um
 
 
-def ballast_ff(length_um):
-    return mim_rect_ff(length_um, BALLAST_HEIGHT_UM)
+def ballast_ff(geometry):
+    return mim_rect_ff(*geometry) if geometry else 0.0
 
 
 def mim_rect_ff(w_um, l_um):
     return CAP_AREA_FF_UM2 * w_um * l_um + CAP_PERIMETER_FF_UM * 2 * (w_um + l_um)
 
 
-def ballast_length_um(target_ff, strict=True):
-    """Plate length of a ballast of at least BALLAST_MIN_UM, or 0 for none."""
-    if target_ff <= ballast_ff(BALLAST_MIN_UM) / 2:
-        return 0.0
+def ballast_geometry(target_ff, strict=True):
+    """Plate (length, height) of a ballast near target_ff, or None for none."""
+    smallest = mim_rect_ff(BALLAST_MIN_UM, BALLAST_MIN_HEIGHT_UM)
+    if target_ff < smallest / 2:
+        return None
+    if target_ff < mim_rect_ff(BALLAST_MIN_UM, BALLAST_HEIGHT_UM):
+        a = CAP_AREA_FF_UM2 * BALLAST_MIN_UM + 2 * CAP_PERIMETER_FF_UM
+        height = (target_ff - 2 * CAP_PERIMETER_FF_UM * BALLAST_MIN_UM) / a
+        return BALLAST_MIN_UM, max(BALLAST_MIN_HEIGHT_UM, round(height / GRID_UM) * GRID_UM)
     a = CAP_AREA_FF_UM2 * BALLAST_HEIGHT_UM + 2 * CAP_PERIMETER_FF_UM
-    length = (target_ff - 2 * CAP_PERIMETER_FF_UM * BALLAST_HEIGHT_UM) / a
-    length = max(BALLAST_MIN_UM, round(length / GRID_UM) * GRID_UM)
+    length = round((target_ff - 2 * CAP_PERIMETER_FF_UM * BALLAST_HEIGHT_UM) / a / GRID_UM) * GRID_UM
     if strict and length > BALLAST_MAX_UM:
         raise ValueError(f"a ballast of {target_ff:.1f} fF does not fit the {BALLAST_MAX_UM} um slot")
-    return length
+    return length, BALLAST_HEIGHT_UM
+
+
+def conductance(resistor_um):
+    """Conductance of a rhigh of a drawn width, in reference units per unit of load."""
+    return (resistor_um - RESISTOR_WIDTH_OFFSET_UM) / RESISTOR_UM_PER_UNIT
+
+
+def width_for(units):
+    return RESISTOR_WIDTH_OFFSET_UM + RESISTOR_UM_PER_UNIT * units
 
 
 @dataclass
@@ -136,7 +155,7 @@ class LineSize:
     wire: float
     far: float
     plates: float
-    ballast_um: float
+    ballast_um: tuple | None
     resistor_um: float
     fingers: int
     nmos_um: float
@@ -144,7 +163,7 @@ class LineSize:
 
     @property
     def ballast(self):
-        return ballast_ff(self.ballast_um) if self.ballast_um else 0.0
+        return ballast_ff(self.ballast_um)
 
 
 class LineModel:
@@ -181,7 +200,7 @@ class LineModel:
 
     def delays(self, sizes, mim=1.0):
         load = self.loads(sizes, mim)
-        resistance = [RESISTOR_UM_PER_UNIT / s.resistor_um for s in sizes]
+        resistance = [1 / conductance(s.resistor_um) for s in sizes]
         shared = sum(self.coupled(k, mim) ** 2 * resistance[k] for k in FAR_LINES) / self.far_total(mim)
         return [resistance[k] * load[k] - (shared if LINES[k][3] else 0.0) for k in range(len(LINES))]
 
@@ -213,8 +232,10 @@ def driver_fingers(resistor_um):
     """Fingers and finger widths of a line's driver for its rhigh width, on a 10 nm grid."""
     # Keep every finger at 0.3 um or wider, because the kit's PCell leaves a narrower
     # finger that is off the 10 nm grid without contacts
-    units = resistor_um / RESISTOR_UM_PER_UNIT
+    units = conductance(resistor_um)
     fingers = max(1, int(units))
+    if units / fingers > DRIVER_MAX_STRETCH:
+        raise ValueError(f"a driver of {units:.2f} units needs fingers over {DRIVER_MAX_STRETCH} times the unit's")
     nmos, pmos = (round(width * units / fingers, 2) for width in DRIVER_UM_PER_UNIT)
     return fingers, nmos, pmos
 
@@ -241,11 +262,11 @@ def size_side(side, wire=None, far=None):
         for k, (_, _, units, behind) in enumerate(LINES):
             plates = units * mim_ff(UNIT_SIDE_UM)
             share = far_share if behind else lightest
-            size = LineSize(wire[side][k], far[side][k], plates, 0.0, RESISTOR_UM_PER_UNIT * units, 1, 0.0, 0.0)
+            size = LineSize(wire[side][k], far[side][k], plates, None, width_for(units), 1, 0.0, 0.0)
             for _ in range(8):
                 fixed = model.fixed(k, size.resistor_um)
-                size.ballast_um = ballast_length_um(fixed / share - fixed - plates, strict)
-                size.resistor_um = RESISTOR_UM_PER_UNIT * (fixed + plates + size.ballast) / reference
+                size.ballast_um = ballast_geometry(fixed / share - fixed - plates, strict)
+                size.resistor_um = width_for((fixed + plates + size.ballast) / reference)
             sizes.append(size)
 
         # Give the far lines one RC, long enough that the shared term leaves the reference delay
@@ -253,7 +274,7 @@ def size_side(side, wire=None, far=None):
             kappa = model.sharing(sizes)
             for k in FAR_LINES:
                 load = model.loads(sizes)[k]
-                sizes[k].resistor_um = RESISTOR_UM_PER_UNIT * load * (1 - kappa) / reference
+                sizes[k].resistor_um = width_for(load * (1 - kappa) / reference)
         for size in sizes:
             size.resistor_um = round(size.resistor_um / GRID_UM) * GRID_UM
             size.fingers, size.nmos_um, size.pmos_um = driver_fingers(size.resistor_um)
@@ -370,7 +391,7 @@ def side_lines(side):
         )
         if size.ballast_um:
             out.append(
-                f"XCL_{side}{k} vss {bot} cap_cmim w={size.ballast_um:.3f}u l={BALLAST_HEIGHT_UM:g}u"
+                f"XCL_{side}{k} vss {bot} cap_cmim w={size.ballast_um[0]:.3f}u l={size.ballast_um[1]:.3f}u"
                 + note("ballast, so that wiring is the same share of every line's load")
             )
 

@@ -18,10 +18,10 @@ def test_line_devices_of_the_schematic():
     print("model_bench: driver devices of cells/dac_core.spice")
     devices = bench.read_line_devices(ROOT / "cells" / "dac_core.spice")
     assert len(devices) == 42
-    assert devices[0].pmos == "w=4.80u l=0.13u ng=8"
-    assert devices[0].nmos == "w=2.40u l=0.13u ng=8"
-    assert devices[0].resistor == "w=3.82u l=20u"
-    assert devices[17].pmos == "w=0.60u l=0.13u ng=1"
+    assert devices[0].pmos == "w=4.41u l=0.13u ng=7"
+    assert devices[0].nmos == "w=2.17u l=0.13u ng=7"
+    assert devices[0].resistor == "w=3.670u l=20u"
+    assert devices[17].pmos == "w=1.92u l=0.13u ng=3"
     assert devices[21 + 20].resistor.startswith("w=")
 
 
