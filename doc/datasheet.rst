@@ -163,6 +163,24 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Output back within 0.5 LSB of its value before the refresh
      - 33.3 to 61.7 ns after the code is applied again
 
+The refresh blanks the output. From the start of the refresh slot the output
+leaves the held value, sits near 0 V differential while Cf is reset, and is
+back within 0.5 LSB of the held value ``settle.blank_ns`` after the slot's
+start, 245.8 ns at tt and 274.2 ns at ss_cold with code 1023 held
+(``signoff sim signoff/olodac.toml settle``, extracted array). The blank's
+error area is about the held differential voltage times 205 ns, -205 nV s at
+code 1023 and tt, and near zero at mid-scale. It repeats every 102.4 us,
+that is at 9.77 kHz. A buck converter's error loop sees it as a pulse on its
+setpoint, and a loop with a crossover frequency f_c turns a pulse of area A
+into a dip of about 2 pi f_c A in the regulated voltage: about 64 mV for the
+full-scale pulse and a 50 kHz crossover. Keep the crossover low, or feed the
+setpoint through a filter that is slow against 245 ns, where the dip matters.
+
+The code sampled in the slot before a refresh slot is never applied: the
+refresh slot samples the code again, and that code is applied after it. The
+``refresh`` output marks the refresh slot, so the controller can hold its code
+steady across both slots.
+
 At power-up, and whenever rst_n or ready is low, the switches stay closed.
 Once both are high the logic holds the reset for 7.5 us, so that the bias and
 the output common mode have settled, and its first slot is a refresh slot. A

@@ -334,8 +334,64 @@ b0 behind the bridge. Each of these lines is coupled to its neighbours' tracks
 (b4 by 53 fF to the tracks of elements 1 to 3 in its row, and the far lines to
 one another), so part of its charge reaches the summing node through a
 neighbour's plates ahead of its own RC. The weighted skew, about 26 LSB ns,
-accounts for the figure. Spacing or shielding the b4 and far-line tracks is
-the next step.
+accounts for the figure.
+
+The fourth attempt removed every cause at once:
+
+- A VSS shield runs below, between and above the six track slots of every
+  row, and a VSS trunk stands between every two trunks in the channels. The
+  largest coupling between two lines fell from 41.5 fF to 0.58 fF.
+- b4 and b3 moved into the row beside the middle one, with b5, so that no row
+  holds more than six tracks. The far group is reordered with b0 beside the
+  bridge.
+- Every line carries a ballast MIM to VSS, above the channel, that brings the
+  wiring's share of its load to that of the lightest-wired element (0.45), so
+  that the kit's MIM corner (10 %) moves every line's delay alike.
+- Each line's rhigh width follows its extracted load, with the kit's rhigh
+  conducting as if 0.08 um narrower than drawn, and its driver and
+  pre-driver follow the rhigh width.
+- The far lines are sized as a group. Each has the same RC to ground, made
+  longer by the share of charge that the floating far node takes back
+  (kappa about 0.28), and their wiring share is chosen so that the group
+  tracks the other lines over the MIM corner.
+
+``signoff run signoff/dac_core.toml`` on the extracted core then gave
+``weights.moment_pvs`` of 2.88 pV s at tt, 3.19 at ss_cold and 2.55 at
+ff_hot, and the whole circuit's glitch bench (``signoff sim
+signoff/olodac.toml glitch --corner CORNER``, extracted array, before the
+last well-tie change of the drivers) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Drawn first, resistors for the plates alone
+     -
+     - 276 pV s
+     -
+   * - rhigh sized from the extracted line loads
+     -
+     - 104 pV s
+     -
+   * - Cf tracks and trunk shielded
+     - 29.8 pV s
+     - 51.5 pV s
+     - 13.4 pV s
+   * - Every track and trunk shielded, ballast, group sizing (net area)
+     - 0.31 pV s
+     - 0.11 pV s
+     - 0.47 pV s
+   * - Same, raw area up and down
+     - -20.4 / +20.4 pV s
+     - -24.2 / +24.2 pV s
+     - -15.7 / +15.7 pV s
+
+The elements now deliver their charge within 16 ps of one another at tt (3.652
+to 3.669 ns at the rise), and the binary bits within 0.1 ns of them, except b0
+behind the bridge.
 
 Stability operating point at tt
 -------------------------------
@@ -473,3 +529,40 @@ stopped while it loaded the kit's PCell library, with a file of the library
 reported missing. The layout script now holds a lock in the temporary folder
 from before it loads the library until it ends, so layout runs on one machine
 follow one another.
+
+Narrow driver fingers and the extraction
+----------------------------------------
+With the drivers scaled from the rhigh width, rounding gave some lines
+fingers of 0.29 um. The devices that the PCells drew then did not match the
+inverter's own Metal1 and poly, and Magic's ext2spice ran for over 20 minutes
+on the flat netlist without finishing (``signoff extract signoff/dac_core.toml
+dac_core``), where it takes seconds. The generator now takes the finger
+count as the whole number of units below the driver's size, so that no
+finger is narrower than 0.3 um (NMOS) or 0.6 um (PMOS).
+
+Well height and the buried layer
+--------------------------------
+The wider PMOS fingers of the scaled drivers made the N-well of some
+inverters 3.01 um high. The kit's rule deck generates a buried layer inside
+any N-well of 3 um or more, and its union with the well tie's own buried
+layer failed NBL.a (KLayout, 52 places). The well tie is now 0.6 um high and
+sits on the supply rail, which keeps every well below 2.9 um.
+
+b5 beside the bridge return
+---------------------------
+With b5 at columns 1, 2, 20 and 21 of its row, the weights bench read b5 at
+16.05 LSB against 16 (``signoff run signoff/dac_core.toml``), and every
+thermometer carry at -0.10 to -0.12 LSB. The bridge's Metal5 return to the
+summing-node bus runs in the gap beside the first four units of that row and
+coupled 0.085 fF a unit more into their bottom plates. b5 moved to columns
+5, 6, 16 and 17, and the worst carry is now 0.040 LSB (ff_hot).
+
+Plane over the channels
+-----------------------
+The Metal4 VSS plane, extended over the channels to shield the trunks from
+the ballasts above them, left a solid region 37 um wide between the ballast
+stubs and the first stubs of the array, which needs slits (Slt.c.M4). The
+plane is now cut at every row gap between the channel and the array, where
+no track runs. The small ballasts also failed TM1.a, because the PCell's own
+top-plate pad stood out of the strap that joins it to VSS; the strap now
+covers the pad's whole extent.

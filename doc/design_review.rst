@@ -6,6 +6,11 @@ the requirements and the plan only, worked concrete cases through by hand,
 and reported each fault with its failing case. The plan was changed as the
 table says. No limit was eased.
 
+Later reviews read the landed circuit (R11 to R16), the drawn core with the
+data of a whole CI run (R17 to R20), runs at conditions that no CI corner
+holds (R21 to R23) and the plan of the modes before they are built (M1 to M5).
+A row marked open names the work that will cover it.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -173,3 +178,111 @@ table says. No limit was eased.
        every frequency.
      - The common-mode kick and recovery time after each refresh, logged by
        the settle bench at every corner. ``stability.cm_pm_deg``.
+   * - R17
+     - The weighted first moments of the extracted lines' charge give 30.3,
+       52.3 and 14.4 pV s at tt, ss_cold and ff_hot against the glitch
+       bench's 29.8, 51.4 and 13.4. Each element gained about 0.5 ns through
+       36 to 41 fF to its neighbours' tracks, b4 coupled 53 fF into element
+       tracks, and the far lines shared charge through the floating far node.
+       Shielding b4 and the far lines alone would have given about -46 pV s.
+     - high
+     - A VSS shield between every two drive tracks and a VSS trunk between
+       every two trunks (largest coupling between two lines now 0.58 fF). A
+       ballast MIM to VSS on every line brings the wiring's share of its load
+       to that of the lightest-wired element, so the MIM corner moves every
+       line alike. Each line's rhigh width, driver and pre-driver follow its
+       extracted load, and the far lines are sized as a group for the charge
+       that the far node takes back.
+     - ``weights.moment_pvs`` at most 10 pV s at every corner, a row of
+       ``signoff/dac_core.toml``. ``glitch.area_pvs`` at every corner and
+       with 8 mismatch samples (``make mismatch``).
+   * - R18
+     - In the CI settle data at tt, code 1023 is more than 0.5 LSB off for
+       244 ns from the start of the refresh slot (-205 nV s), while
+       ``settle.refresh_ns`` is timed from the code's re-application. The
+       code sampled in slot 511 is never applied.
+     - medium
+     - The blank is printed and stated in the datasheet with its area and
+       its 9.77 kHz repetition. A held output through the refresh is
+       planned as a mode (M1 to M3).
+     - ``settle.blank_ns`` and the blank's area, printed by the settle
+       bench at every corner.
+   * - R19
+     - On the routed logic drive_p7 and drive_n7 trailed the weighted binary
+       bits by 34 and 61 ps at typical and 56 and 102 ps at slow, because the
+       bits that reset high came from another flop type and an inverter.
+     - medium
+     - Every drive line leaves its own sg13g2_sdfbbp_1 beside its pin, with
+       nothing between the flop and the pin.
+     - ``flow.drive_skew_ps`` at most 30 ps at the slow corner, a project
+       row of ``signoff/olodac.toml``.
+   * - R20
+     - With infinite OTA gain the model moves -0.168 LSB and with Cx and Cc
+       dropped -0.114 LSB, both inside the 0.25 LSB agreement row, and the
+       drivers' settling terms move no figure.
+     - medium
+     - Open. The full-scale trim work adds mismatch draws written into the
+       netlist, the gain error compared on its own and an early read.
+     - Open: ``agree.mismatch_diff_lsb``, ``agree.gain_diff_lsb`` and
+       ``agree.early_diff_lsb``, to come with the trim.
+   * - R21
+     - ``function`` at ss, 3.0 V and 125 C printed no figure although every
+       code read within 0.04 % of its ideal value: ready rose after the
+       release of rst_n and slot 0 came one clock late.
+     - medium
+     - Open. The next work makes every deck's timing independent of when
+       ready rises and adds slow-hot and fast-cold crossings.
+     - Open: the benches at the new crossings in ``doc/crossings.rst``.
+   * - R22
+     - With 20 mismatch samples at tt the output common mode spread from
+       1.610 to 1.686 V (sigma 17.4 mV), three sigma 52 mV against the
+       plan's 50 mV, while ``output_cm`` runs without mismatch.
+     - medium
+     - Open. The next work raises the common-mode gain and takes the
+       dividers' current out at balance.
+     - Open: a project row on the output common mode with 8 mismatch
+       samples at every corner.
+   * - R23
+     - ``carry`` at tt with 20 samples and seed 7 lost one sample to
+       "timestep too small" at 0.362 us, inside the power-up.
+     - medium
+     - Open. The next work finds the node and softens the edge by a circuit
+       change.
+     - Open: carry and psrr with 20 samples at another seed at every corner,
+       recorded in ``doc/crossings.rst``.
+   * - M1
+     - With ``hold`` high, one hold gate's charge gives a pin step of
+       -2.2 mV and +4.3 mV at codes 0 and 1023 (3.3 LSB differential), and
+       code 512 cancels it. A hold capacitor breaks the settling row.
+     - high
+     - Open, for the held-output mode: no hold capacitor, up to 1 kOhm,
+       half-size dummies, a 1 LSB limit at codes 0, 512 and 1023.
+     - Open: ``hold.pin_step_lsb`` and ``hold.cm_step_mv``.
+   * - M2
+     - Gates closed only at the end of the slot after the refresh leave two
+       stale slots a refresh, 62.7 dBc on an ideal record.
+     - medium
+     - Open, for the held-output mode: close 100 ns into that slot.
+     - Open: ``model.sfdr_hold_dbc`` and the common-mode step at the close.
+   * - M3
+     - A ramp with ``slew`` = 3 and ``hold`` high steps while the pins are
+       held, so they jump 8 LSB at the close.
+     - medium
+     - Open, for the ramp mode: the ramp stays paused until the gates close.
+     - Open: ``ramp.max_step_lsb`` and ``ramp.time_us`` across a refresh
+       with ``hold`` low and high.
+   * - M4
+     - A trim range of 2.5 % needs Ct of at least 0.106 Cu, so 63 Ct is
+       5.2 % of Cf, and a 0.1 % step leaves up to 0.51 LSB after the search.
+     - medium
+     - Open, for the trim: Ct of 0.106 to 0.110 Cu, a fixed part of 124
+       units and a half-unit plate, a step limit of 0.09 %.
+     - Open: ``trim.range_pct``, ``trim.step_pct`` and ``trim.error_lsb``.
+   * - M5
+     - An unsynchronised trim change from 31 to 32 can be taken as 63 or 0,
+       and with ``slew`` = 3 a change from 0 to 63 steps the output 27 LSB.
+     - medium
+     - Open, for the trim: two flops and two agreeing samples, taken only in
+       a refresh slot, one code a refresh with ``slew`` above 0.
+     - Open: the logic testbench's trim cases, a torn change from 31 to 32
+       among them.

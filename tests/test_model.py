@@ -96,6 +96,33 @@ def test_stray_unit_fails(tmp_path):
         model.read_array(path)
 
 
+
+def test_ballast_is_read_onto_its_line(tmp_path):
+    print("model: a ballast MIM from vss to a line is that line's load, not a unit")
+    text = (CASES / "model_array.spice").read_text().replace(
+        ".ends", "X90 vss bot_p16 cap_cmim l=6u w=4u\n.ends")
+    path = tmp_path / "ballast.spice"
+    path.write_text(text)
+    array = model.read_array(path)
+    assert array.sides["p"].ballast[16] == (4.0, 6.0)
+    assert array.sides["p"].ballast[15] is None
+    assert array.sides["p"].ballasts() == [(4.0, 6.0)]
+    assert len(array.sides["p"].lines[16]) == 1
+    path.write_text(text.replace(".ends", "X91 vss bot_p16 cap_cmim l=6u w=4u\n.ends"))
+    with pytest.raises(ModelError, match="second ballast"):
+        model.read_array(path)
+
+
+def test_ballast_adds_to_the_line_load():
+    parameters = model.ideal_parameters()
+    array = model.ideal_array()
+    before = model.line_loads(array, parameters)
+    array.sides["p"].ballast[16] = (4.0, 4.0)
+    after = model.line_loads(array, parameters)
+    assert after[16] - before[16] == pytest.approx(UNIT)
+    assert after[15] == pytest.approx(before[15])
+
+
 # Parameters
 
 def test_parameter_file_round_trip(tmp_path):
