@@ -30,7 +30,8 @@ def test_line_devices_of_the_extraction(extracted_core):
     print(f"model_bench: driver devices of {extracted_core.name}")
     devices = bench.read_line_devices(extracted_core)
     # Magic lists the source first and writes b=0 on the resistors
-    assert "ng=8" in devices[0].pmos and "w=4.8u" in devices[0].pmos
+    assert "ng=7" in devices[0].pmos and "w=4.41u" in devices[0].pmos
+    assert "w=3.67u" in devices[0].resistor
     assert "b=0" in devices[18].resistor
 
 
