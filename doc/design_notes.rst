@@ -295,6 +295,39 @@ current in the resistors at balance, and with the old 40 um NMOS pair, gave
 1.630 V to 1.670 V in the same run. The remaining spread needs more
 common-mode gain. Neither change is part of the circuit yet.
 
+The shielded core changed the order of the mismatch draws, and CI's psrr run
+with 8 samples at each corner then lost 7 of its 24 runs to a common mode out
+of 1.65 V +/- 50 mV (1.590 V to 1.700 V at code 512) and one to the solver
+(below). An operating point of the OTA, CMFB and bias cells in reset, with 40
+mismatch draws at tt and the mismatch of one device switched on at a time,
+found the dividers small (0.6 mV each) and the bias mirrors large: the OTA's
+unit diode XNB0 5.8 mV, its 2 x Iref mirror XNB1 11.4 mV and PMOS reference
+XPB1 7.7 mV, the CMFB's diode 5.5 mV and tail mirror XNM 5.7 mV, and vcm
+itself 8.7 mV (loads 6.3 mV, ladder 4.3 mV, pair 2.4 mV), 19.4 mV in all.
+Returning the dividers to vcm alone left 19.3 mV. The repair, with no change
+to the common-mode loop:
+
+- ib_ota and ib_cmfb are one net, so the two unit diodes form one reference,
+  and an error in it scales the folding sources, the fixed sinks and the CMFB
+  tail, whose currents balance at the output node, alike.
+- XNB1 carries 4 x Iref into a PMOS reference of 1/10 of XP3 (was 2 x Iref and
+  1/20), and XNM 1.9 x Iref into a reference of half the tail (was 0.95 x
+  Iref, 1:1 with a quarter tail); both cost about 30 uA at tt.
+- The vcm amplifier has a pair four times as large, 8 um by 8 um loads (low
+  gm and four times the area) and a ladder of 2 um by 20 um units.
+
+The same operating points then gave 11.9 mV at tt, 11.3 mV at ss_cold and
+12.7 mV at ff_hot, with vcm at 2.5 mV (one ss_cold draw of 40 found no
+operating point). Mirrors of 8 x Iref gave 11.1 mV at tt, but raised the
+AVDD current at ff_hot to the psrr bench's 1.5 mA check. ``signoff sim signoff/olodac.toml psrr
+--samples 8`` (CI's seeds, extracted core) held every run alive, the common
+mode between 1.627 V and 1.677 V over all 72 circuits (sigma 10.5 to
+11.4 mV), ripple rejection 59.49 dB at worst and the AVDD current at ff_hot
+at 1.37 to 1.45 mA. What remains is led by XNB1, XPB1 and the CMFB's output
+diode XN3 (4.1 mV), which only more common-mode gain removes; the row that
+holds the common mode under mismatch and the runs at other seeds are not yet
+built.
+
 Schmitt edge and the time step
 ------------------------------
 With the extracted core and the new CMFB, three of eight psrr mismatch
@@ -305,6 +338,16 @@ was too sharp for the solver. 40 fF of cap_cmim on the trigger's output slows
 the edge, and the psrr run with 8 samples at tt, ss_cold and ff_hot
 (``signoff sim signoff/olodac.toml psrr --samples 8``, extracted core) then ran
 through with every sample alive, worst 58.2 dB at ss_cold sample 4.
+
+After the shielded core changed the draws, CI's psrr run lost ss_cold
+sample 5 to "timestep too small" at 0.398 us, at the trigger's internal
+stack node trig_p (``xzero.xdut.xbias.trig_p``), as the trigger flips when
+detect rises through 1.2 V. The same deck with its other two circuits
+removed ran through, so the stop depends on the whole deck's time step and
+not on one draw alone. trig_p and trig_n now carry 40 fF each, as the
+output does. psrr with 8 samples at every corner then kept all 24 runs
+alive (above). carry and psrr at another seed with 20 samples at every
+corner were not run.
 
 Glitch on the drawn core
 ------------------------

@@ -238,16 +238,20 @@ A row marked open names the work that will cover it.
        1.610 to 1.686 V (sigma 17.4 mV), three sigma 52 mV against the
        plan's 50 mV, while ``output_cm`` runs without mismatch.
      - medium
-     - Open. The next work raises the common-mode gain and takes the
-       dividers' current out at balance.
+     - Partly fixed. The OTA and CMFB share one bias net and their bias
+       mirrors and the vcm amplifier are larger (design note "Common mode
+       under mismatch"); psrr with 8 samples at each corner held 1.627 to
+       1.677 V. The common-mode gain is unchanged and the dividers still
+       carry current at balance.
      - Open: a project row on the output common mode with 8 mismatch
        samples at every corner.
    * - R23
      - ``carry`` at tt with 20 samples and seed 7 lost one sample to
        "timestep too small" at 0.362 us, inside the power-up.
      - medium
-     - Open. The next work finds the node and softens the edge by a circuit
-       change.
+     - Partly fixed. The node was the trigger's stack node trig_p; trig_p
+       and trig_n carry 40 fF each (design note "Schmitt edge and the time
+       step"), and CI's psrr seeds run through. Other seeds were not run.
      - Open: carry and psrr with 20 samples at another seed at every corner,
        recorded in ``doc/crossings.rst``.
    * - M1
