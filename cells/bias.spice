@@ -55,8 +55,6 @@ xn_trig1 trig_n detect vss vss sg13_hv_nmos w=2u l=0.45u ; wide, so the rising t
 xn_trig2 detect_b detect trig_n vss sg13_hv_nmos w=2u l=0.45u ; wide, as above
 xn_trig_fb trig_n detect_b avdd vss sg13_hv_nmos w=0.5u l=1u ; weak, a higher trip would miss the reset release at ss_cold
 xc_trig detect_b vss cap_cmim w=5u l=5u ; 40 fF slows the regenerative edge, which stopped ngspice on some mismatch samples
-xc_trig_p trig_p vss cap_cmim w=5u l=5u ; 40 fF, the stack nodes of the trigger had only junctions and stopped ngspice at the flip
-xc_trig_n trig_n vss cap_cmim w=5u l=5u ; 40 fF, as on trig_p
 
 * supply divider, units of about 74 kOhm for 1.9 uA at 3.3 V
 * 9 of 24 units put vref on sense at 2.67 V. With supply_b high the bottom unit is
@@ -105,51 +103,50 @@ xn_ok2 bias_ok supply_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum
 * vcm amplifier
 xp_tail mirror_tail pg avdd avdd sg13_hv_pmos w=16u l=2u ng=2 ; two units, 10 uA tail
 xpc_tail tail pc mirror_tail mirror_tail sg13_hv_pmos w=16u l=1u ng=2 ; cascoded for ripple
-xp_in_feedback first_diode feedback tail tail sg13_hv_pmos w=40u l=2u ng=4 ; PMOS pair because the inputs sit at 1.0 V, large for a low offset
-xp_in_ref first vref tail tail sg13_hv_pmos w=40u l=2u ng=4 ; matched to the feedback side
-xn_load_diode first_diode first_diode vss vss sg13_hv_nmos w=8u l=8u ; long, low gm and a large area, so its offset is small at the input; same density as the output device
-xn_load first first_diode vss vss sg13_hv_nmos w=8u l=8u ; matched load
-xn_out vcm first vss vss sg13_hv_nmos w=32u l=8u ng=4 ; four loads for 20 uA, no systematic offset
+xp_in_feedback first_diode feedback tail tail sg13_hv_pmos w=10u l=2u ; PMOS pair because the inputs sit at 1.0 V
+xp_in_ref first vref tail tail sg13_hv_pmos w=10u l=2u ; matched to the feedback side
+xn_load_diode first_diode first_diode vss vss sg13_hv_nmos w=4u l=2u ; same density as the output device
+xn_load first first_diode vss vss sg13_hv_nmos w=4u l=2u ; matched load
+xn_out vcm first vss vss sg13_hv_nmos w=16u l=2u ng=4 ; four loads for 20 uA, no systematic offset
 xp_source mirror_source pg avdd avdd sg13_hv_pmos w=32u l=2u ng=4 ; four units, 20 uA output stage
 xpc_source vcm pc mirror_source mirror_source sg13_hv_pmos w=32u l=1u ng=4 ; four units
 xr_zero first zero vss rppd w=1u l=40u ; about 10 kOhm moves the Miller zero into the left half plane
 xc_comp vcm zero cap_cmim w=36u l=36u ; 2 pF Miller capacitor
 xc_vcm vcm vss cap_cmim w=52u l=52u ; 4 pF absorbs the switch charge kicks
 * upper string, 13 of 33 units give the gain of 1.65
-* 2 um by 20 um units, four times the area of 1 um by 10 um for half the ratio error
-xr_upper1 vcm upper1 vss rhigh w=2u l=20u
-xr_upper2 upper1 upper2 vss rhigh w=2u l=20u
-xr_upper3 upper2 upper3 vss rhigh w=2u l=20u
-xr_upper4 upper3 upper4 vss rhigh w=2u l=20u
-xr_upper5 upper4 upper5 vss rhigh w=2u l=20u
-xr_upper6 upper5 upper6 vss rhigh w=2u l=20u
-xr_upper7 upper6 upper7 vss rhigh w=2u l=20u
-xr_upper8 upper7 upper8 vss rhigh w=2u l=20u
-xr_upper9 upper8 upper9 vss rhigh w=2u l=20u
-xr_upper10 upper9 upper10 vss rhigh w=2u l=20u
-xr_upper11 upper10 upper11 vss rhigh w=2u l=20u
-xr_upper12 upper11 upper12 vss rhigh w=2u l=20u
-xr_upper13 upper12 feedback vss rhigh w=2u l=20u
+xr_upper1 vcm upper1 vss rhigh w=1u l=10u
+xr_upper2 upper1 upper2 vss rhigh w=1u l=10u
+xr_upper3 upper2 upper3 vss rhigh w=1u l=10u
+xr_upper4 upper3 upper4 vss rhigh w=1u l=10u
+xr_upper5 upper4 upper5 vss rhigh w=1u l=10u
+xr_upper6 upper5 upper6 vss rhigh w=1u l=10u
+xr_upper7 upper6 upper7 vss rhigh w=1u l=10u
+xr_upper8 upper7 upper8 vss rhigh w=1u l=10u
+xr_upper9 upper8 upper9 vss rhigh w=1u l=10u
+xr_upper10 upper9 upper10 vss rhigh w=1u l=10u
+xr_upper11 upper10 upper11 vss rhigh w=1u l=10u
+xr_upper12 upper11 upper12 vss rhigh w=1u l=10u
+xr_upper13 upper12 feedback vss rhigh w=1u l=10u
 * lower string, 20 of 33 units, about 3.5 uA in the ladder
-xr_lower1 feedback lower1 vss rhigh w=2u l=20u
-xr_lower2 lower1 lower2 vss rhigh w=2u l=20u
-xr_lower3 lower2 lower3 vss rhigh w=2u l=20u
-xr_lower4 lower3 lower4 vss rhigh w=2u l=20u
-xr_lower5 lower4 lower5 vss rhigh w=2u l=20u
-xr_lower6 lower5 lower6 vss rhigh w=2u l=20u
-xr_lower7 lower6 lower7 vss rhigh w=2u l=20u
-xr_lower8 lower7 lower8 vss rhigh w=2u l=20u
-xr_lower9 lower8 lower9 vss rhigh w=2u l=20u
-xr_lower10 lower9 lower10 vss rhigh w=2u l=20u
-xr_lower11 lower10 lower11 vss rhigh w=2u l=20u
-xr_lower12 lower11 lower12 vss rhigh w=2u l=20u
-xr_lower13 lower12 lower13 vss rhigh w=2u l=20u
-xr_lower14 lower13 lower14 vss rhigh w=2u l=20u
-xr_lower15 lower14 lower15 vss rhigh w=2u l=20u
-xr_lower16 lower15 lower16 vss rhigh w=2u l=20u
-xr_lower17 lower16 lower17 vss rhigh w=2u l=20u
-xr_lower18 lower17 lower18 vss rhigh w=2u l=20u
-xr_lower19 lower18 lower19 vss rhigh w=2u l=20u
-xr_lower20 lower19 vss vss rhigh w=2u l=20u
+xr_lower1 feedback lower1 vss rhigh w=1u l=10u
+xr_lower2 lower1 lower2 vss rhigh w=1u l=10u
+xr_lower3 lower2 lower3 vss rhigh w=1u l=10u
+xr_lower4 lower3 lower4 vss rhigh w=1u l=10u
+xr_lower5 lower4 lower5 vss rhigh w=1u l=10u
+xr_lower6 lower5 lower6 vss rhigh w=1u l=10u
+xr_lower7 lower6 lower7 vss rhigh w=1u l=10u
+xr_lower8 lower7 lower8 vss rhigh w=1u l=10u
+xr_lower9 lower8 lower9 vss rhigh w=1u l=10u
+xr_lower10 lower9 lower10 vss rhigh w=1u l=10u
+xr_lower11 lower10 lower11 vss rhigh w=1u l=10u
+xr_lower12 lower11 lower12 vss rhigh w=1u l=10u
+xr_lower13 lower12 lower13 vss rhigh w=1u l=10u
+xr_lower14 lower13 lower14 vss rhigh w=1u l=10u
+xr_lower15 lower14 lower15 vss rhigh w=1u l=10u
+xr_lower16 lower15 lower16 vss rhigh w=1u l=10u
+xr_lower17 lower16 lower17 vss rhigh w=1u l=10u
+xr_lower18 lower17 lower18 vss rhigh w=1u l=10u
+xr_lower19 lower18 lower19 vss rhigh w=1u l=10u
+xr_lower20 lower19 vss vss rhigh w=1u l=10u
 
 .ends bias

@@ -32,12 +32,10 @@ XCRB ref vss cap_cmim w=12u l=12u              ; matched to XCB
 * At balance the OTA's sinks need less controlled current than the nominal
 * 14 x Iref, and the sense pair's gain is too low to absorb the difference, so
 * the tail is cut to 0.95 of 4 x Iref, which centres the output common mode.
-* ibias is the same net as the OTA's, so the two unit diodes form one reference
-* and an error in it scales the folding sources, the sinks and this tail alike.
 XNB0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=2      ; unit mirror device, same as in the OTA
-XNM pbias ibias vss vss sg13_hv_nmos w=7.6u l=2u ng=4     ; 1.9 x Iref into the PMOS reference, large so its mismatch moves the common mode little
-XPB pbias pbias avdd avdd sg13_hv_pmos w=8u l=2u ng=4     ; PMOS reference, half of the tail
-XPT tail pbias avdd avdd sg13_hv_pmos w=16u l=2u ng=8     ; 2 x the PMOS reference, 3.8 x Iref
+XNM pbias ibias vss vss sg13_hv_nmos w=3.8u l=2u ng=2     ; 0.95 x Iref into the PMOS reference
+XPB pbias pbias avdd avdd sg13_hv_pmos w=4u l=2u ng=2     ; PMOS reference
+XPT tail pbias avdd avdd sg13_hv_pmos w=16u l=2u ng=8     ; 4 x the PMOS reference
 
 * Sense pair
 * PMOS, because the sense and the reference sit near 0.83 V.

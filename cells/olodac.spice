@@ -10,11 +10,11 @@ Xcore drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 dr
 + sum_p sum_n outn outp vref dvdd vss dac_core
 
 * buffer
-Xota sum_p sum_n outp outn cmc ib avdd vss ota
-Xcmfb outp outn vcm cmc ib avdd vss cmfb
+Xota sum_p sum_n outp outn cmc ib_ota avdd vss ota
+Xcmfb outp outn vcm cmc ib_cmfb avdd vss cmfb
 
 * bias, vcm and bias_ok
-Xbias ib ib vcm bias_ok vref avdd vss bias
+Xbias ib_ota ib_cmfb vcm bias_ok vref avdd vss bias
 
 * reset switches and level shifters
 Xswitch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd vss fb_switch

@@ -4,8 +4,8 @@
 
 * Reference and bias mirrors
 XNB0 ibias ibias vss vss sg13_hv_nmos w=4u l=2u ng=2      ; unit mirror device, 1 x Iref, long L for matching, port sits near 0.9 V
-XNB1 nb1 ibias vss vss sg13_hv_nmos w=16u l=2u ng=8       ; 4 x Iref for the PMOS reference, large so its mismatch moves the output common mode little
-XNB1C vbp vbnc nb1 vss sg13_hv_nmos w=20u l=1u ng=4       ; cascode, same current density as XN7 so XNB1 sees the sink drain voltage
+XNB1 nb1 ibias vss vss sg13_hv_nmos w=8u l=2u ng=4        ; 2 x Iref for the PMOS reference
+XNB1C vbp vbnc nb1 vss sg13_hv_nmos w=10u l=1u ng=2       ; cascode, same current density as XN7 so XNB1 sees the sink drain voltage
 XNB2 vbpc ibias vss vss sg13_hv_nmos w=4u l=2u ng=2       ; 1 x Iref into the PMOS cascode diode
 
 * Cascode bias diodes
@@ -14,8 +14,8 @@ XPB3 vbnc vbpc avdd avdd sg13_hv_pmos w=3u l=2u ng=1      ; copy of XPB2, feeds 
 XNB3 vbnc vbnc vss vss sg13_hv_nmos w=1u l=3u ng=1        ; W/L set for 0.3 to 0.6 V across the sinks over the corners
 
 * Cascoded PMOS reference
-XPB1 pb1 vbp avdd avdd sg13_hv_pmos w=48u l=1u ng=12      ; 1/10 of XP3, same density, large for the same reason as XNB1
-XPB1C vbp vbpc pb1 avdd sg13_hv_pmos w=56u l=1u ng=8    ; same density as XP5 so XPB1 copies the folding-node voltage
+XPB1 pb1 vbp avdd avdd sg13_hv_pmos w=24u l=1u ng=6       ; 1/20 of XP3, same density
+XPB1C vbp vbpc pb1 avdd sg13_hv_pmos w=28u l=1u ng=4      ; same density as XP5 so XPB1 copies the folding-node voltage
 
 * Tail
 XNT tail ibias vss vss sg13_hv_nmos w=144u l=2u ng=36     ; 36 x Iref, over 200 uA at ss_cold for 100 uA of slew current per output

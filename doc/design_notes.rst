@@ -304,29 +304,37 @@ found the dividers small (0.6 mV each) and the bias mirrors large: the OTA's
 unit diode XNB0 5.8 mV, its 2 x Iref mirror XNB1 11.4 mV and PMOS reference
 XPB1 7.7 mV, the CMFB's diode 5.5 mV and tail mirror XNM 5.7 mV, and vcm
 itself 8.7 mV (loads 6.3 mV, ladder 4.3 mV, pair 2.4 mV), 19.4 mV in all.
-Returning the dividers to vcm alone left 19.3 mV. The repair, with no change
-to the common-mode loop:
+Returning the dividers to vcm alone left 19.3 mV. A repair was tried, with
+no change to the common-mode loop, and taken back:
 
-- ib_ota and ib_cmfb are one net, so the two unit diodes form one reference,
-  and an error in it scales the folding sources, the fixed sinks and the CMFB
+- ib_ota and ib_cmfb were one net, so the two unit diodes formed one reference,
+  and an error in it scaled the folding sources, the fixed sinks and the CMFB
   tail, whose currents balance at the output node, alike.
-- XNB1 carries 4 x Iref into a PMOS reference of 1/10 of XP3 (was 2 x Iref and
+- XNB1 carried 4 x Iref into a PMOS reference of 1/10 of XP3 (was 2 x Iref and
   1/20), and XNM 1.9 x Iref into a reference of half the tail (was 0.95 x
   Iref, 1:1 with a quarter tail); both cost about 30 uA at tt.
-- The vcm amplifier has a pair four times as large, 8 um by 8 um loads (low
+- The vcm amplifier had a pair four times as large, 8 um by 8 um loads (low
   gm and four times the area) and a ladder of 2 um by 20 um units.
 
 The same operating points then gave 11.9 mV at tt, 11.3 mV at ss_cold and
 12.7 mV at ff_hot, with vcm at 2.5 mV (one ss_cold draw of 40 found no
 operating point). Mirrors of 8 x Iref gave 11.1 mV at tt, but raised the
-AVDD current at ff_hot to the psrr bench's 1.5 mA check. ``signoff sim signoff/olodac.toml psrr
---samples 8`` (CI's seeds, extracted core) held every run alive, the common
-mode between 1.627 V and 1.677 V over all 72 circuits (sigma 10.5 to
-11.4 mV), ripple rejection 59.49 dB at worst and the AVDD current at ff_hot
-at 1.37 to 1.45 mA. What remains is led by XNB1, XPB1 and the CMFB's output
-diode XN3 (4.1 mV), which only more common-mode gain removes; the row that
-holds the common mode under mismatch and the runs at other seeds are not yet
-built.
+AVDD current at ff_hot to the psrr bench's 1.5 mA check. ``signoff sim
+signoff/olodac.toml psrr --samples 8`` (CI's seeds, extracted core) held
+every run alive, the common mode between 1.627 V and 1.677 V over all 72
+circuits (sigma 10.5 to 11.4 mV) and ripple rejection at 59.49 dB at worst;
+stability gave 73.9 deg and 65.3 deg at worst and power 3.216 mW at tt.
+The whole CI run on a clean clone then failed: carry tt sample 3 stopped the
+solver at 0.361 us, the model and agreement benches' buffer deck ran past
+their 900 s at ss_cold (95 s before), and the noise deck found no operating
+point at tt. The noise deck found one with either the bias cell or the OTA
+and CMFB changes alone, and the buffer deck at ss_cold took 557 s with the
+OTA and CMFB changes alone, so the larger mirrors slow the solver as well as
+the new bias cell. The cells are back as they were, with the trigger's
+stack-node capacitors below also taken back, and the ripple row is pending
+with the runs that give no value. What remains to find is why the larger
+mirrors slow the operating point and the buffer deck; the row that holds the
+common mode under mismatch and the runs at other seeds are not yet built.
 
 Schmitt edge and the time step
 ------------------------------
@@ -344,10 +352,10 @@ sample 5 to "timestep too small" at 0.398 us, at the trigger's internal
 stack node trig_p (``xzero.xdut.xbias.trig_p``), as the trigger flips when
 detect rises through 1.2 V. The same deck with its other two circuits
 removed ran through, so the stop depends on the whole deck's time step and
-not on one draw alone. trig_p and trig_n now carry 40 fF each, as the
-output does. psrr with 8 samples at every corner then kept all 24 runs
-alive (above). carry and psrr at another seed with 20 samples at every
-corner were not run.
+not on one draw alone. 40 fF on trig_p and trig_n, tried together with the
+repair above, kept all 24 psrr runs alive, but carry tt sample 3 then
+stopped at 0.361 us with the cause unrecorded, and the capacitors were taken
+back with that repair. The stop stays open (R23).
 
 Glitch on the drawn core
 ------------------------

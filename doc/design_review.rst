@@ -238,20 +238,19 @@ A row marked open names the work that will cover it.
        1.610 to 1.686 V (sigma 17.4 mV), three sigma 52 mV against the
        plan's 50 mV, while ``output_cm`` runs without mismatch.
      - medium
-     - Partly fixed. The OTA and CMFB share one bias net and their bias
-       mirrors and the vcm amplifier are larger (design note "Common mode
-       under mismatch"); psrr with 8 samples at each corner held 1.627 to
-       1.677 V. The common-mode gain is unchanged and the dividers still
-       carry current at balance.
+     - Open. A repair with one bias net and larger mirrors (design note
+       "Common mode under mismatch") held 1.627 to 1.677 V in psrr with 8
+       samples but slowed the solver and was taken back; ripple_rejection
+       is pending.
      - Open: a project row on the output common mode with 8 mismatch
        samples at every corner.
    * - R23
      - ``carry`` at tt with 20 samples and seed 7 lost one sample to
        "timestep too small" at 0.362 us, inside the power-up.
      - medium
-     - Partly fixed. The node was the trigger's stack node trig_p; trig_p
-       and trig_n carry 40 fF each (design note "Schmitt edge and the time
-       step"), and CI's psrr seeds run through. Other seeds were not run.
+     - Open. In CI's psrr run the stop was at the trigger's stack node
+       trig_p at 0.398 us; 40 fF there was tried and taken back with the
+       repair of R22 (design note "Schmitt edge and the time step").
      - Open: carry and psrr with 20 samples at another seed at every corner,
        recorded in ``doc/crossings.rst``.
    * - M1
