@@ -191,8 +191,10 @@ Results
 -------
 
 The figures come from one ``.ci/run`` on a clean clone on 23 December 2026,
-which ran ``signoff run signoff/olodac.toml`` (SIGNOFF OPEN, with the glitch
-row open) and ``signoff run signoff/dac_core.toml`` (SIGNOFF PASS). In every
+of the circuits as they stand, which ran ``signoff run signoff/olodac.toml``
+(SIGNOFF FAIL: the ripple row gave no value on 8 of its 24 mismatch runs,
+and is now listed in ``signoff/pending``) and ``signoff run
+signoff/dac_core.toml`` (SIGNOFF PASS). In every
 transistor row dac_core is its extracted netlist (capacitance only, from the
 drawn layout) and the OTA, CMFB, bias cell and reset switch are schematics
 with estimated wiring loads. Rows with mismatch give the range over 8 fixed
@@ -209,15 +211,15 @@ samples. The source column says where each figure comes from.
      - Limit
      - Source
    * - Carry step error (carry_step_error)
-     - 0.062 to 0.176 LSB
-     - 0.084 to 0.145 LSB
-     - 0.070 to 0.210 LSB
+     - 0.064 to 0.151 LSB
+     - 0.044 to 0.157 LSB
+     - 0.076 to 0.186 LSB
      - at most 0.5 LSB
      - transistors, 8 samples, 100 mV of 1 MHz on AVDD
    * - Endpoint INL, 99.7th percentile (inl)
-     - 0.279 LSB
-     - 0.291 LSB
-     - 0.284 LSB
+     - 0.278 LSB
+     - 0.289 LSB
+     - 0.288 LSB
      - at most 1 LSB
      - model, 1000 draws
    * - DNL, 99.7th percentile
@@ -227,40 +229,40 @@ samples. The source column says where each figure comes from.
      - none
      - model, 1000 draws
    * - Full-scale step settled within 0.5 LSB (settle_step)
-     - 68.3 ns
-     - 93.5 ns
-     - 47.8 ns
+     - 76.0 ns
+     - 106.8 ns
+     - 57.3 ns
      - at most 200 ns
      - transistors
    * - Return from a refresh (settle_refresh)
-     - 45.8 ns
-     - 61.7 ns
-     - 33.3 ns
+     - 51.2 ns
+     - 74.1 ns
+     - 40.7 ns
      - at most 200 ns
      - transistors
    * - Stored error of a refresh (refresh_jump)
-     - 0.010 LSB
-     - 0.004 LSB
      - 0.013 LSB
+     - 0.003 LSB
+     - 0.022 LSB
      - at most 0.1 LSB
      - transistors
    * - Droop over 102.4 us at 125 C (droop)
-     - 0.0062 LSB
-     - 0.0057 LSB
-     - 0.0068 LSB
+     - 0.015 LSB
+     - 0.009 LSB
+     - 0.016 LSB
      - at most 0.25 LSB
      - transistors
    * - Rejection of 1 MHz AVDD ripple (ripple_rejection)
-     - 58.4 to 71.7 dB
-     - 58.2 to 71.0 dB
-     - 58.4 to 71.1 dB
-     - at least 50 dB
+     - 60.2 to 76.8 dB, 5 of 8 samples
+     - 60.6 to 76.2 dB, 6 of 8
+     - 60.2 to 77.4 dB, 5 of 8
+     - at least 50 dB, **pending**: the other runs give no value
      - transistors, 8 samples
    * - Mid-scale glitch area (glitch)
-     - 29.8 pV s
-     - 51.5 pV s
-     - 13.4 pV s
-     - at most 20 pV s, **missed**
+     - 0.30 pV s
+     - 0.12 pV s
+     - 0.47 pV s
+     - at most 20 pV s
      - transistors
    * - SFDR, 100 kHz at 5 MS/s (sfdr, stretch)
      - 53.6 dBc
@@ -269,21 +271,21 @@ samples. The source column says where each figure comes from.
      - at least 66 dBc, **missed**
      - model, 1000 draws
    * - Output noise 10 kHz to 10 MHz (noise, stretch)
-     - 91.2 uV
-     - 78.8 uV
-     - 108.6 uV
+     - 91.1 uV
+     - 78.6 uV
+     - 108.5 uV
      - at most 200 uV
      - .noise on transistors plus computed kT/C, an estimate
    * - Model against transistors at 16 codes (model_agreement)
-     - 0.010 LSB
-     - 0.006 LSB
-     - 0.022 LSB
+     - 0.011 LSB
+     - 0.007 LSB
+     - 0.026 LSB
      - at most 0.25 LSB
      - transistors and model
    * - Worst settled error (function)
-     - 0.014 %
-     - 0.012 %
      - 0.021 %
+     - 0.019 %
+     - 0.029 %
      - at most 2 % of full scale
      - transistors with the logic
    * - Output common mode (output_cm)
@@ -293,25 +295,25 @@ samples. The source column says where each figure comes from.
      - 1.60 to 1.70 V
      - transistors
    * - Differential phase margin (dm_stability)
-     - 79.5 deg
-     - 82.2 deg
-     - 75.2 deg
+     - 76.7 deg
+     - 77.9 deg
+     - 74.0 deg
      - at least 60 deg
      - transistors
    * - Common-mode phase margin (cm_stability)
-     - 65.7 deg
-     - 66.6 deg
-     - 64.3 deg
+     - 67.3 deg
+     - 68.0 deg
+     - 66.0 deg
      - at least 45 deg
      - transistors
    * - Start-up after a 1 us / 100 us AVDD ramp (startup)
-     - 7.88 / 0 us
+     - 7.89 / 0 us
      - 7.94 / 4.04 us
      - 7.83 / 0 us
      - at most 20 us
      - transistors with the logic
    * - Return from a brown-out to 1.5 V (brownout_recovery)
-     - 7.73 us
+     - 7.74 us
      - 7.94 us
      - 7.58 us
      - at most 20 us
@@ -323,17 +325,29 @@ samples. The source column says where each figure comes from.
      - exactly 1
      - transistors with the logic
    * - Power, full-scale toggling at 5 MS/s (power)
-     - 3.10 mW
+     - 3.12 mW
      -
      -
      - at most 4 mW
      - transistors
    * - Carry error from the line charges (carry_weights)
-     - 0.014 LSB
-     - 0.028 LSB
-     - 0.060 LSB
+     - 0.009 LSB
+     - 0.025 LSB
+     - 0.040 LSB
      - at most 0.1 LSB
      - extracted dac_core alone
+   * - First-moment glitch of the line charges (moment, project row)
+     - 2.88 pV s
+     - 3.19 pV s
+     - 2.55 pV s
+     - at most 10 pV s
+     - extracted dac_core alone
+   * - Spread of the 42 drive arrivals (drive_skew, project row)
+     - 15.65 ps
+     -
+     -
+     - at most 30 ps
+     - routed logic at the slow Liberty corner
    * - Logic testbench failures, unknown outputs after reset
      - 0, 0
      -
@@ -341,7 +355,7 @@ samples. The source column says where each figure comes from.
      - 0
      - RTL in Icarus
    * - Setup and hold slack, slow and fast Liberty, 5 % derate
-     - 7.72 ns, 0.127 ns
+     - 7.61 ns, 0.131 ns
      -
      -
      - at least 0
@@ -355,10 +369,13 @@ samples. The source column says where each figure comes from.
 
 A start-up time of 0 means that the output had settled before the 100 us
 ramp ended. After a 1 us ramp the start-up and brown-out times are set by the
-logic's 7.5 us start-up hold. The glitch row is missed after three recorded
-attempts on the drawn core (``doc/design_notes.rst``, glitch on the drawn
-core), and the SFDR stretch row is set by the refresh slot (same document,
-SFDR and the refresh slot).
+logic's 7.5 us start-up hold. The ripple row gives no value on 8 of its 24
+runs: on 7 the output common mode at code 512 left the bench's 1.65 V +/-
+50 mV (1.590 to 1.700 V), and on one the solver stopped at power-up
+(``doc/design_notes.rst``, common mode under mismatch and Schmitt edge and
+the time step). The glitch row is met after four recorded attempts on the
+drawn core (same document, glitch on the drawn core), and the SFDR stretch
+row is set by the refresh slot (same document, SFDR and the refresh slot).
 
 Glitch
 ------
@@ -367,9 +384,11 @@ The glitch figure is the net area of the mid-scale step's deviation from its
 final value (511 to 512 and back), less the area of a one-LSB step (512 to
 513 and back) scaled to the same height, the worst of up and down. The
 subtraction removes the settling that any 1-LSB step has and keeps the part
-that belongs to the mid-scale carry, where the lines behind the bridge and b4
-deliver their charge 1.3 to 3.2 ns ahead of a thermometer element. The raw
-areas are printed beside the net figure.
+that belongs to the mid-scale carry. The raw areas are printed beside the
+net figure: +/-20.4 pV s at tt, +/-25.8 at ss_cold and +/-15.7 at ff_hot in
+the run above, against a net 0.30, 0.12 and 0.47 pV s. With 8 mismatch
+samples (``make mismatch``, a separate run) the net area reached 4.57 pV s at
+tt, 6.47 at ss_cold and 3.15 at ff_hot.
 
 .. figure:: glitch.png
 
@@ -405,7 +424,7 @@ extracted capacitance from simulations at the same corner. INL is endpoint.
 Power
 -----
 
-The power row is 3.10 mW at tt, from AVDD, VREF and DVDD while the code
+The power row is 3.12 mW at tt, from AVDD, VREF and DVDD while the code
 toggles between 0 and 1023 at 5 MS/s. Most of it is the OTA's tail and
 folding current, which is sized for the slew rate at ss_cold. The logic runs
 in Icarus through d_cosim in that bench, so the DVDD figure covers the
@@ -421,19 +440,20 @@ pre-drivers and level shifters but not the logic's own current.
      - 3.078 mW
      - 3.1 mW
    * - VREF: array and drivers
-     - 0.022 mW
+     - 0.039 mW
      - 0.05 mW
    * - DVDD: pre-drivers and level shifters (logic not simulated)
-     - 0.003 mW
+     - 0.004 mW
      - 0.15 mW
 
 Area
 ----
 
 Area is reported only. dac_core is drawn (``layout/dac_core.py``) and
-covers 70355 um2, from ``signoff run signoff/dac_core.toml``. The control
-logic, placed and routed by the stock OpenROAD flow, has 422 cells on a
-165 um square die (27225 um2, about 42 % used). The OTA, CMFB, bias cell and
+covers 74056 um2, from ``signoff run signoff/dac_core.toml`` in the run
+above. The control logic, placed and routed by the stock OpenROAD flow with
+the drive flops placed beside their pins, has 376 cells on a 167.3 um square
+die (``make flow``). The OTA, CMFB, bias cell and
 reset switches are not drawn yet, so the area of the whole IP is not known.
 
 .. figure:: dac_core_layout.png

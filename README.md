@@ -20,39 +20,41 @@ OLODAC is a 10-bit differential charge-redistribution reference DAC with a fully
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 23 December 2026. `signoff run signoff/olodac.toml` ended in SIGNOFF OPEN, with the glitch row open and listed in `signoff/pending`, and `signoff run signoff/dac_core.toml` in SIGNOFF PASS (DRC clean, LVS matched). In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry and ripple rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
+The figures below come from one `.ci/run` on a clean clone on 23 December 2026, of the circuits as they stand (the run of the commit "Read the scaled drivers in the test of the extracted core's devices"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched). `signoff run signoff/olodac.toml` ended in SIGNOFF FAIL, because the ripple row gave no value on 8 of its 24 mismatch runs: in 7 the output common mode left the bench's 1.65 V +/- 50 mV and one stopped the solver at power-up. That row is now listed in `signoff/pending`, so the same circuits give SIGNOFF OPEN; a CI run with that list had not ended when these figures were written. In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry and ripple rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| carry_step_error | carry.step_error_lsb | 0.062 to 0.176 LSB | 0.084 to 0.145 LSB | 0.070 to 0.210 LSB | at most 0.5 LSB |
-| inl (model) | model.inl_p997_lsb | 0.279 LSB | 0.291 LSB | 0.284 LSB | at most 1 LSB |
-| settle_step | settle.step_ns | 68.3 ns | 93.5 ns | 47.8 ns | at most 200 ns |
-| settle_refresh | settle.refresh_ns | 45.8 ns | 61.7 ns | 33.3 ns | at most 200 ns |
-| droop (125 C) | droop.droop_lsb | 0.0062 LSB | 0.0057 LSB | 0.0068 LSB | at most 0.25 LSB |
-| ripple_rejection | psrr.rejection_db | 58.4 to 71.7 dB | 58.2 to 71.0 dB | 58.4 to 71.1 dB | at least 50 dB |
-| glitch (open) | glitch.area_pvs | 29.8 pV s | 51.5 pV s | 13.4 pV s | at most 20 pV s |
-| power | power.total_mw | 3.10 mW | | | at most 4 mW |
+| carry_step_error | carry.step_error_lsb | 0.064 to 0.151 LSB | 0.044 to 0.157 LSB | 0.076 to 0.186 LSB | at most 0.5 LSB |
+| inl (model) | model.inl_p997_lsb | 0.278 LSB | 0.289 LSB | 0.288 LSB | at most 1 LSB |
+| settle_step | settle.step_ns | 76.0 ns | 106.8 ns | 57.3 ns | at most 200 ns |
+| settle_refresh | settle.refresh_ns | 51.2 ns | 74.1 ns | 40.7 ns | at most 200 ns |
+| droop (125 C) | droop.droop_lsb | 0.015 LSB | 0.009 LSB | 0.016 LSB | at most 0.25 LSB |
+| ripple_rejection (pending) | psrr.rejection_db | 60.2 to 76.8 dB (5 of 8 samples) | 60.6 to 76.2 dB (6 of 8) | 60.2 to 77.4 dB (5 of 8) | at least 50 dB |
+| glitch | glitch.area_pvs | 0.30 pV s | 0.12 pV s | 0.47 pV s | at most 20 pV s |
+| power | power.total_mw | 3.12 mW | | | at most 4 mW |
 | sfdr (stretch, model) | model.sfdr_dbc | 53.6 dBc | 53.6 dBc | 53.5 dBc | at least 66 dBc |
-| noise (stretch) | noise.total_uv | 91.2 uV | 78.8 uV | 108.6 uV | at most 200 uV |
-| model_agreement | agree.max_diff_lsb | 0.010 LSB | 0.006 LSB | 0.022 LSB | at most 0.25 LSB |
-| dm_stability | stability.dm_pm_deg | 79.5 deg | 82.2 deg | 75.2 deg | at least 60 deg |
-| cm_stability | stability.cm_pm_deg | 65.7 deg | 66.6 deg | 64.3 deg | at least 45 deg |
-| startup, 1 us ramp | startup.time_us | 7.88 us | 7.94 us | 7.83 us | at most 20 us |
+| noise (stretch) | noise.total_uv | 91.1 uV | 78.6 uV | 108.5 uV | at most 200 uV |
+| model_agreement | agree.max_diff_lsb | 0.011 LSB | 0.007 LSB | 0.026 LSB | at most 0.25 LSB |
+| dm_stability | stability.dm_pm_deg | 76.7 deg | 77.9 deg | 74.0 deg | at least 60 deg |
+| cm_stability | stability.cm_pm_deg | 67.3 deg | 68.0 deg | 66.0 deg | at least 45 deg |
+| startup, 1 us ramp | startup.time_us | 7.89 us | 7.94 us | 7.83 us | at most 20 us |
 | startup, 100 us ramp | startup.time_us | 0 us | 4.04 us | 0 us | at most 20 us |
-| function_tt, function | function.max_error_pct | 0.014 % | 0.012 % | 0.021 % | at most 2 % |
+| function_tt, function | function.max_error_pct | 0.021 % | 0.019 % | 0.029 % | at most 2 % |
 | logic_bench, logic_reset (RTL) | logic.failures, logic.unknown_outputs | 0, 0 | | | 0 |
-| setup_slack, hold_slack (routed logic) | flow.setup_slack_ns, flow.hold_slack_ns | 7.72 ns, 0.127 ns | | | at least 0 |
+| setup_slack, hold_slack (routed logic) | flow.setup_slack_ns, flow.hold_slack_ns | 7.61 ns, 0.131 ns | | | at least 0 |
 | route_violations (routed logic) | flow.route_violations | 0 | | | 0 |
 | output_cm (project row) | function.cm_v | 1.650 V | 1.656 V | 1.645 V | 1.65 V +/- 50 mV |
-| refresh_jump (project row) | settle.refresh_jump_lsb | 0.010 LSB | 0.004 LSB | 0.013 LSB | at most 0.1 LSB |
-| brownout_recovery (project row) | brownout.time_us | 7.73 us | 7.94 us | 7.58 us | at most 20 us |
+| refresh_jump (project row) | settle.refresh_jump_lsb | 0.013 LSB | 0.003 LSB | 0.022 LSB | at most 0.1 LSB |
+| brownout_recovery (project row) | brownout.time_us | 7.74 us | 7.94 us | 7.58 us | at most 20 us |
 | brownout_ready (project row) | brownout.ready_rises | 1 | 1 | 1 | exactly 1 |
 | logic_drive, logic_fb_reset, logic_refresh (project rows) | cosim mismatches | 0 | | | 0 |
-| carry_weights (dac_core.toml) | weights.carry_error_lsb | 0.014 LSB | 0.028 LSB | 0.060 LSB | at most 0.1 LSB |
+| drive_skew (project row, routed logic at the slow Liberty corner) | flow.drive_skew_ps | 15.65 ps | | | at most 30 ps |
+| carry_weights (dac_core.toml) | weights.carry_error_lsb | 0.009 LSB | 0.025 LSB | 0.040 LSB | at most 0.1 LSB |
+| moment (project row, dac_core.toml) | weights.moment_pvs | 2.88 pV s | 3.19 pV s | 2.55 pV s | at most 10 pV s |
 
-The four planted faults (the bias cell's start-up device, the far node's Cx and Cc swapped in the array generator, the logic's refresh counter one slot short, and a layout stub left off) were all caught. The glitch row stays open after three recorded attempts on the drawn core (`doc/design_notes.rst`), and the SFDR stretch row is set by the refresh slot, which puts the output near 0 V for one slot in 512 (same document).
+The settle bench also prints the blank of a refresh, `settle.blank_ns`, with no row: 240.7 ns at tt in that run, with an error area of -199 nV s. The planted faults of `signoff/olodac.toml` (the bias cell's start-up device, the far node's Cx and Cc swapped in the array generator, the logic's refresh counter one slot short) were all caught, 3 of 3. The glitch row is met on the drawn core after four recorded attempts (`doc/design_notes.rst`, glitch on the drawn core); with 8 mismatch samples (`make mismatch`, a separate run) it reached 4.57 pV s at tt, 6.47 at ss_cold and 3.15 at ff_hot. The SFDR stretch row is set by the refresh slot, which puts the output near 0 V for one slot in 512 (same document).
 
-The whole CI run took 3067 s (51 min) on 8 cores. Both configurations run side by side, and the rows of `signoff/olodac.toml` took 2579 s and its faults 460 s. The carry row's 24 runs take about 40 % of the rows' CPU time.
+The whole CI run took about 2776 s (46 min) on 8 cores, from the clone to the last line of its log. Both configurations run side by side, and the rows of `signoff/olodac.toml` took 2356 s and its faults 379 s.
 
 ## Drawn core
 
