@@ -20,7 +20,7 @@ OLODAC is a 10-bit differential charge-redistribution reference DAC with a fully
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 23 December 2026, of the circuits as they stand (the run of the commit "Read the scaled drivers in the test of the extracted core's devices"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched). `signoff run signoff/olodac.toml` ended in SIGNOFF FAIL, because the ripple row gave no value on 8 of its 24 mismatch runs: in 7 the output common mode left the bench's 1.65 V +/- 50 mV and one stopped the solver at power-up. That row is now listed in `signoff/pending`, so the same circuits give SIGNOFF OPEN; a CI run with that list had not ended when these figures were written. In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry and ripple rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
+The figures below come from one `.ci/run` on a clean clone on 23 December 2026, of the circuits as they stand (the run of the commit "Read the scaled drivers in the test of the extracted core's devices"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched). `signoff run signoff/olodac.toml` ended in SIGNOFF FAIL, because the ripple row gave no value on 8 of its 24 mismatch runs: in 7 the output common mode left the bench's 1.65 V +/- 50 mV and one stopped the solver at power-up. That row is now listed in `signoff/pending`, and a later `.ci/run` on a clean clone with that list (2421 s) ended in SIGNOFF OPEN for `signoff/olodac.toml`, with the ripple row open and the faults caught, 3 of 3. In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry and ripple rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
