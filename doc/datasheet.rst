@@ -193,7 +193,8 @@ Results
 The figures come from one ``.ci/run`` on a clean clone on 23 December 2026,
 of the circuits as they stand, which ran ``signoff run signoff/olodac.toml``
 (SIGNOFF FAIL: the ripple row gave no value on 8 of its 24 mismatch runs,
-and is now listed in ``signoff/pending``) and ``signoff run
+and is now listed in ``signoff/pending``; a later clean-clone run of the same
+circuits with that list ended in SIGNOFF OPEN) and ``signoff run
 signoff/dac_core.toml`` (SIGNOFF PASS). In every
 transistor row dac_core is its extracted netlist (capacitance only, from the
 drawn layout) and the OTA, CMFB, bias cell and reset switch are schematics

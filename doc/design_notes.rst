@@ -327,13 +327,14 @@ stability gave 73.9 deg and 65.3 deg at worst and power 3.216 mW at tt.
 The whole CI run on a clean clone then failed: carry tt sample 3 stopped the
 solver at 0.361 us, the model and agreement benches' buffer deck ran past
 their 900 s at ss_cold (95 s before), and the noise deck found no operating
-point at tt. The noise deck found one with either the bias cell or the OTA
-and CMFB changes alone, and the buffer deck at ss_cold took 557 s with the
-OTA and CMFB changes alone, so the larger mirrors slow the solver as well as
-the new bias cell. The cells are back as they were, with the trigger's
+point at tt and at one other corner. The tt noise deck found one with the
+new bias cell and the old OTA and CMFB, and with the new OTA and CMFB, the
+trigger's capacitors and the old rest of the bias cell; with the latter the
+buffer deck at ss_cold still took 557 s, so the larger mirrors or the
+capacitors slow the solver, not the new vcm amplifier alone. The cells are back as they were, with the trigger's
 stack-node capacitors below also taken back, and the ripple row is pending
-with the runs that give no value. What remains to find is why the larger
-mirrors slow the operating point and the buffer deck; the row that holds the
+with the runs that give no value. What remains to find is which of these
+slows the operating point and the buffer deck; the row that holds the
 common mode under mismatch and the runs at other seeds are not yet built.
 
 Schmitt edge and the time step
