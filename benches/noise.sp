@@ -59,6 +59,11 @@ rtemperature temperature 0 1meg
 
 .control
 set num_threads=1
+
+* Fail rather than take the transient operating point
+* The summing nodes close their DC loop through 1 GH, which stays open during
+* ngspice's pseudo-transient fallback of a few us, so its answer is wrong.
+optran 1 1 1 0 10u 0
 let dvdd_level = @vdvdd[dc]
 let vref_level = @vvref[dc]
 let boltzmann = 1.380649e-23
@@ -142,8 +147,10 @@ foreach case hold512 hold0 hold1023
   let bias_ok_v = v(bias_ok)
   let common = 0.5 * (v(outp) + v(outn))
   let held = v(outp) - v(outn)
+  let summing = 0.5 * (v(sum_p) + v(sum_n))
+  let summing_offset = v(sum_p) - v(sum_n)
   let i_ma = 1e3 * i_avdd
-  echo "noise: $case code $&code, AVDD $&i_ma mA, bias_ok $&bias_ok_v V, output $&held V at $&common V"
+  echo "noise: $case code $&code, AVDD $&i_ma mA, bias_ok $&bias_ok_v V, output $&held V at $&common V, summing nodes at $&summing V"
   let case_alive = 1
   if i_avdd lt 0.45e-3 or i_avdd gt 1.5e-3
     echo "noise: $case AVDD current $&i_avdd A is out of range"
@@ -159,6 +166,10 @@ foreach case hold512 hold0 hold1023
   end
   if abs(held - ideal) gt 0.04
     echo "noise: $case output $&held V, ideal $&ideal V"
+    let case_alive = 0
+  end
+  if abs(summing - 1.65) gt 0.05 or abs(summing_offset) gt 0.01
+    echo "noise: $case summing nodes at $&summing V, $&summing_offset V apart"
     let case_alive = 0
   end
   destroy $curplot

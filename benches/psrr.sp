@@ -68,6 +68,8 @@ foreach name zero mid full
   let held = 100
   let common = 100
   let common_end = 100
+  let common_reset = 100
+  meas tran common_reset find cm at=8.25u
   meas tran held find vd at=$&t_check
   meas tran common find cm at=$&t_check
   meas tran common_end avg cm from=$&t_ripple to=$&t_stop
@@ -83,8 +85,18 @@ foreach name zero mid full
     echo "psrr: common mode $&common_end V at code $&code under ripple"
     let alive = 0
   end
-  echo "code $&code: $&held V held, common mode $&common V"
+  echo "code $&code: $&held V held, common mode $&common V, $&common_reset V in reset"
+  let common_{$name} = common
+  let common_end_{$name} = common_end
   let k = k + 1
+end
+
+* Print the common mode of every held circuit, alive or not
+foreach name zero mid full
+  let common = common_{$name}
+  let common_end = common_end_{$name}
+  echo "cm_v = $&common"
+  echo "cm_v = $&common_end"
 end
 
 * Write the waveforms for the post script

@@ -63,6 +63,11 @@ xcln outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
+
+* Fail rather than take the transient operating point
+* The summing nodes close their DC loop through 1 GH, which stays open during
+* ngspice's pseudo-transient fallback of a few us, so its answer is wrong.
+optran 1 1 1 0 10u 0
 set wr_singlescale
 set wr_vecnames
 let dvdd_level = @vdvdd[dc]
@@ -122,6 +127,7 @@ foreach case hold512 hold0 hold1023 reset
   let common = 0.5 * (v(outp) + v(outn))
   let held = v(outp) - v(outn)
   let summing = 0.5 * (v(sum_p) + v(sum_n))
+  let summing_offset = v(sum_p) - v(sum_n)
   let i_ma = 1e3 * i_avdd
   echo "stability: $case code $&code, AVDD $&i_ma mA, bias_ok $&bias_ok_v V, output $&held V at $&common V, summing nodes at $&summing V"
   let case_alive = 1
@@ -139,6 +145,10 @@ foreach case hold512 hold0 hold1023 reset
   end
   if abs(held - ideal) gt 0.04
     echo "stability: $case output $&held V, ideal $&ideal V"
+    let case_alive = 0
+  end
+  if abs(summing - 1.65) gt 0.05 or abs(summing_offset) gt 0.01
+    echo "stability: $case summing nodes at $&summing V, $&summing_offset V apart"
     let case_alive = 0
   end
   destroy $curplot

@@ -337,6 +337,43 @@ with the runs that give no value. What remains to find is which of these
 slows the operating point and the buffer deck; the row that holds the
 common mode under mismatch and the runs at other seeds are not yet built.
 
+The held state adds nothing to the spread. The psrr deck now prints each
+circuit's common mode in reset, 50 ns before fb_reset falls, beside its held
+value. ``signoff sim signoff/olodac.toml psrr --corner tt --samples 8`` (CI's
+seeds, extracted core, the cells as above) gave the two within 1 mV of each
+other in all 24 circuits, and a DC operating point of the same deck in reset,
+with every supply at its final value and the same draws, agreed with both
+within 0.5 mV. The 24 circuits spread 23.8 mV rms, the code-512 circuits
+(the second instance of each deck) 35 mV, and samples 2, 6 and 8 lost their
+code-512 circuit at 1.597, 1.596 and 1.696 V. Setting one device's threshold
+and mobility draw back to its nominal value (``alter`` of delvto and factuo
+after the draws, which keeps every other draw) named the sources in these
+three circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Common mode
+     - Largest shares
+   * - sample 6, code 512
+     - 1.596 V
+     - OTA 40 mV, of which XNB1 32.5 mV (a threshold draw of 5.4 mV, 3.1
+       sigma) and XNB0 6.8 mV; bias cell 11 mV
+   * - sample 2, code 512
+     - 1.597 V
+     - OTA 23 mV (XPB1 8.7, XNB0 5.5, XNB1 3.6 mV), CMFB 15 mV (XPB 6.0,
+       XNB0 4.5, XNM 2.1 mV), bias cell 5 mV
+   * - sample 8, code 512
+     - 1.696 V
+     - CMFB 24 mV (XNM 13.9 mV, a draw of 6.5 mV, 2.6 sigma), bias cell
+       12 mV, OTA 5 mV
+
+The sources are therefore the mirrors of the reset-state balance, as the
+sensitivities say, and CI's draws put three of them in the tails. Because
+the psrr deck holds three circuits a run, and every corner takes the same
+draws, three circuits out of 24 cost seven runs of 24.
+
 Schmitt edge and the time step
 ------------------------------
 With the extracted core and the new CMFB, three of eight psrr mismatch

@@ -28,6 +28,7 @@ GAIN_OUTPUTS = [round(-1.0 + 0.1 * step, 1) for step in range(21)]
 OUTPUT_TOLERANCE = 0.01
 COMMON_MODE = 1.65
 COMMON_TOLERANCE = 0.05
+SUMMING_OFFSET = 0.01
 AVDD_CURRENT = (0.45e-3, 1.5e-3)
 
 # Drain-source grid of the driver tables
@@ -139,7 +140,7 @@ def run_ngspice(deck: Path) -> str:
     # Singular-matrix warnings of gmin stepping are left out, because the
     # stepping that follows them converges, and every figure line is checked.
     for pattern in (r"^\s*Error\b", r"no convergence", r"simulation\(s\) aborted", r"timestep too small",
-                    r"could not find", r"unknown subckt"):
+                    r"could not find", r"unknown subckt", r"Transient op"):
         match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if match:
             raise BenchError(f"{deck.name}: ngspice reported '{match.group(0).strip()}', see {log}")
@@ -271,9 +272,13 @@ def buffer_deck(header: str, netlist: str, vdd: float, dvdd: float) -> str:
         "xcln outn 0 cap_cmim w=36.5u l=36.5u",
         "",
         ".control",
+        "* Fail rather than take the transient operating point, which the 1 TH loops",
+        "* leave wrong",
+        "optran 1 1 1 0 10u 0",
         "let held = 0",
         "let offset = 0",
         "let common = 0",
+        "let summing = 0",
         "let avdd_a = 0",
         "let bias_ok_v = 0",
         "let gain = 0",
@@ -288,13 +293,14 @@ def buffer_deck(header: str, netlist: str, vdd: float, dvdd: float) -> str:
         "  let held = v(outp) - v(outn)",
         "  let offset = v(inp) - v(inn)",
         "  let common = 0.5 * (v(outp) + v(outn))",
+        "  let summing = 0.5 * (v(inp) + v(inn))",
         "  let avdd_a = -i(vavdd)",
         "  let bias_ok_v = v(bias_ok)",
         "  destroy $curplot",
         "  ac lin 1 0.1 0.1",
         "  let gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))",
         "  destroy $curplot",
-        '  echo "point $target $&held $&offset $&common $&avdd_a $&bias_ok_v $&gain"',
+        '  echo "point $target $&held $&offset $&common $&summing $&avdd_a $&bias_ok_v $&gain"',
         "end",
         "",
         "* bandwidth and input capacitance at the middle of the range",
@@ -342,15 +348,17 @@ def _fields(log: str, key: str, count: int) -> list[list[float]]:
 
 def read_buffer(log: str) -> dict:
     """Gain table, bandwidth, input capacitance and noise from the buffer deck's log."""
-    points = _fields(log, "point", 7)
+    points = _fields(log, "point", 8)
     if len(points) != len(GAIN_OUTPUTS):
         raise BenchError(f"buffer deck gave {len(points)} gain points of {len(GAIN_OUTPUTS)}")
     outputs, gains = [], []
-    for target, held, _offset, common, current, bias_ok, gain in points:
+    for target, held, offset, common, summing, current, bias_ok, gain in points:
         if abs(held - target) > OUTPUT_TOLERANCE:
             raise BenchError(f"buffer held {held:.4f} V for {target:.2f} V")
         if abs(common - COMMON_MODE) > COMMON_TOLERANCE:
             raise BenchError(f"output common mode {common:.4f} V at {target:.2f} V")
+        if abs(summing - COMMON_MODE) > COMMON_TOLERANCE or abs(offset) > SUMMING_OFFSET:
+            raise BenchError(f"summing nodes at {summing:.4f} V, {offset * 1e3:.3f} mV apart, at {target:.2f} V")
         if not AVDD_CURRENT[0] < current < AVDD_CURRENT[1]:
             raise BenchError(f"AVDD current {current * 1e3:.3f} mA at {target:.2f} V")
         if bias_ok < 1.0:

@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -115,14 +116,44 @@ def ripple_rejection(path: str | Path, frequency: float, periods: int) -> list[t
     return results
 
 
+def deck_alive(path: str | Path) -> bool:
+    """Return the verdict of the deck's one 'alive = 0' or 'alive = 1' line in its log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot read the deck's log ({error})") from error
+    verdicts = re.findall(r"^alive = (.*)$", text, re.MULTILINE)
+    if len(verdicts) != 1:
+        raise WaveformError(f"{path}: {len(verdicts)} alive lines, not one")
+    if verdicts[0].strip() not in ("0", "1"):
+        raise WaveformError(f"{path}: unreadable alive line 'alive = {verdicts[0].strip()}'")
+    return verdicts[0].strip() == "1"
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Rejection of supply ripple from a wrdata file")
     parser.add_argument("file", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--frequency", type=float, required=True, help="ripple frequency in Hz")
     parser.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+    parser.add_argument("--log", help="the deck's log; a deck that found its circuit dead gives no figure")
     arguments = parser.parse_args(argv)
 
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.file
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / arguments.file
+
+    # Leave out the figure of a circuit that the deck found dead
+    # The deck prints its other figures, such as the common mode, either way, so
+    # the run ends normally and its rejection row is left without a value.
+    if arguments.log is not None:
+        try:
+            alive = deck_alive(folder / arguments.log)
+        except WaveformError as error:
+            print(f"spectrum: {error}", file=sys.stderr)
+            return 1
+        if not alive:
+            print("spectrum: the deck found the circuit dead, so no rejection is given")
+            return 0
+
     print(f"spectrum: reading {path}", flush=True)
     try:
         results = ripple_rejection(path, arguments.frequency, arguments.periods)

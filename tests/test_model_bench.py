@@ -85,7 +85,9 @@ def test_garbled_buffer_log_fails():
     ("point 0.3 ", "pont 0.3 ", "gain points"),
     ("spectrum 1.475E-08", "spectrum -1.475E-08", "negative"),
     ("point 0.2 0.19997 ", "point 0.2 0.23 ", "held"),
-    ("1.6499 0.000932 3.3 5000\npoint -0.9", "1.7499 0.000932 3.3 5000\npoint -0.9", "common mode"),
+    ("1.6499 1.6499 0.000932 3.3 5000\npoint -0.9", "1.7499 1.6499 0.000932 3.3 5000\npoint -0.9", "common mode"),
+    ("1.6499 1.6499 0.000932 3.3 5990\npoint 0.2", "1.6499 1.5999 0.000932 3.3 5990\npoint 0.2", "summing nodes"),
+    ("point 0.5 0.499925 8.69435e-05 ", "point 0.5 0.499925 0.0187 ", "summing nodes"),
     ("noise 2.52402E-05 5.22355E-05", "", "no bandwidth"),
 ])
 def test_bad_buffer_log_fails(old, new, message):

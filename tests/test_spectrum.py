@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from olodac.measure import WaveformError
-from olodac.spectrum import main, rejection_db, ripple_rejection, tone, whole_periods, worst_rejection
+from olodac.spectrum import deck_alive, main, rejection_db, ripple_rejection, tone, whole_periods, worst_rejection
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 1e6
@@ -142,3 +142,44 @@ def test_main_prints_no_figure_for_a_missing_file(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
     assert main(["no_such_file.txt", "--frequency", "1e6", "--periods", "4"]) != 0
     assert "rejection_db" not in capsys.readouterr().out
+
+
+# The deck's verdict
+
+def test_deck_alive_reads_both_verdicts():
+    assert deck_alive(CASES / "psrr_alive.log") is True
+    assert deck_alive(CASES / "psrr_dead.log") is False
+
+
+@pytest.mark.parametrize("name", ["psrr_garbled.log", "no_such_file.log", "ripple.cir"])
+def test_deck_alive_fails_on_a_garbled_missing_or_silent_log(name):
+    with pytest.raises(WaveformError):
+        deck_alive(CASES / name)
+
+
+def test_main_gives_no_figure_for_a_dead_deck(tmp_path, capsys, monkeypatch):
+    (tmp_path / "run.log").write_text((CASES / "psrr_dead.log").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["psrr.dat", "--frequency", "1e6", "--periods", "5", "--log", "run.log"]) == 0
+    assert "rejection_db" not in capsys.readouterr().out
+
+
+def test_main_fails_when_a_live_deck_wrote_no_record(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text((CASES / "psrr_alive.log").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["psrr.dat", "--frequency", "1e6", "--periods", "5", "--log", "run.log"]) == 1
+
+
+def test_main_fails_on_a_garbled_verdict(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text((CASES / "psrr_garbled.log").read_text())
+    (tmp_path / "ripple.txt").write_text((CASES / "ripple.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ripple.txt", "--frequency", "1e6", "--periods", "4", "--log", "run.log"]) == 1
+
+
+def test_main_measures_a_live_deck(tmp_path, capsys, monkeypatch):
+    (tmp_path / "run.log").write_text((CASES / "psrr_alive.log").read_text())
+    (tmp_path / "ripple.txt").write_text((CASES / "ripple.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["ripple.txt", "--frequency", "1e6", "--periods", "4", "--log", "run.log"]) == 0
+    assert "rejection_db = 40" in capsys.readouterr().out
