@@ -33,8 +33,8 @@ xpc_cmfb ib_cmfb pc mirror_cmfb mirror_cmfb sg13_hv_pmos w=16u l=1u ng=2 ; two u
 * current detector
 xp_detect mirror_detect pg avdd avdd sg13_hv_pmos w=8u l=2u ; one unit of the core current
 xpc_detect detect pc mirror_detect mirror_detect sg13_hv_pmos w=8u l=1u ; unit cascode
-xn_detect detect nb detect_source vss sg13_hv_nmos w=160u l=2u ng=16 ; replica of the ratio device
-* 9 core units put the trip near half the core current
+xn_detect detect nb detect_source vss sg13_hv_nmos w=100u l=2u ng=10 ; five diode units put the trips near 40 % of the core current
+* 9 core units, of which the bottom one is shorted while the flag is bad
 xr_detect1 detect_source detect1 vss rppd w=2u l=27u
 xr_detect2 detect1 detect2 vss rppd w=2u l=27u
 xr_detect3 detect2 detect3 vss rppd w=2u l=27u
@@ -44,17 +44,15 @@ xr_detect6 detect5 detect6 vss rppd w=2u l=27u
 xr_detect7 detect6 detect7 vss rppd w=2u l=27u
 xr_detect8 detect7 detect8 vss rppd w=2u l=27u
 xr_detect9 detect8 vss vss rppd w=2u l=27u
-xc_detect detect vss cap_cmim w=8u l=8u ; 0.1 pF holds detect low while avdd ramps
+xn_hyst_detect detect8 detect_b vss vss sg13_hv_nmos w=2u l=0.45u ; small against the unit, so the rising trip sits 12 % above the falling one
+xc_detect detect vss cap_cmim w=4u l=4u ; 24 fF holds detect well under the flag threshold during a ramp, and a larger one delays bias_ok
 
 * current flag
-* A Schmitt trigger, because detect rises slowly during a supply ramp.
-xp_trig1 trig_p detect avdd avdd sg13_hv_pmos w=1u l=0.4u ; minimum, detect is a 5 uA node
-xp_trig2 detect_b detect trig_p avdd sg13_hv_pmos w=1u l=0.4u ; minimum
-xp_trig_fb trig_p detect_b vss avdd sg13_hv_pmos w=1u l=0.4u ; puts the falling trip near 0.9 V
-xn_trig1 trig_n detect vss vss sg13_hv_nmos w=2u l=0.45u ; wide, so the rising trip stays near 1.25 V
-xn_trig2 detect_b detect trig_n vss sg13_hv_nmos w=2u l=0.45u ; wide, as above
-xn_trig_fb trig_n detect_b avdd vss sg13_hv_nmos w=0.5u l=1u ; weak, a higher trip would miss the reset release at ss_cold
-xc_trig detect_b vss cap_cmim w=5u l=5u ; 40 fF slows the regenerative edge, which stopped ngspice on some mismatch samples
+* The flag is a plain inverter with its hysteresis in the detector above. A latch
+* here flipped inside one long time step and stopped the solver on some mismatch draws.
+xp_flag detect_b detect avdd avdd sg13_hv_pmos w=0.3u l=2u ; long and weak, puts the threshold on detect near 0.9 V
+xn_flag detect_b detect vss vss sg13_hv_nmos w=1u l=1u ; long, keeps the detect_b edge near 0.2 V/ns
+xc_flag avdd detect_b cap_cmim w=5u l=5u ; 40 fF to avdd holds the flag bad during a ramp and slows its edge
 
 * supply divider, units of about 74 kOhm for 1.9 uA at 3.3 V
 * 9 of 24 units put vref on sense at 2.67 V. With supply_b high the bottom unit is
@@ -99,6 +97,7 @@ xp_ok1 ok_mid detect_b avdd avdd sg13_hv_pmos w=4u l=0.4u ; series pair, drives 
 xp_ok2 bias_ok supply_b ok_mid avdd sg13_hv_pmos w=4u l=0.4u ; series pair
 xn_ok1 bias_ok detect_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum
 xn_ok2 bias_ok supply_b vss vss sg13_hv_nmos w=1u l=0.45u ; minimum
+xc_ok bias_ok vss cap_cmim w=5u l=5u ; 40 fF holds bias_ok low against the down shifter's coupling from dvdd while avdd is low
 
 * vcm amplifier
 xp_tail mirror_tail pg avdd avdd sg13_hv_pmos w=16u l=2u ng=2 ; two units, 10 uA tail
