@@ -27,6 +27,9 @@ xcmfb outp outn vcm cmc ib_cmfb avdd 0 cmfb
 xbias ib_ota ib_cmfb vcm bias_ok vref avdd 0 bias
 xswitch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd 0 fb_switch
 
+* Start the flags and the reset shifter where they settle
+.nodeset v(xbias.detect_b)=0 v(xbias.supply_b)=0 v(bias_ok)={vdd} v(xswitch.latch)=0 v(xswitch.latch_b)={vdd}
+
 * DC path of the held summing nodes
 * Each source sets one output against the summing node that its T-switch returns
 * to. At 10 kHz 1 GH is 63 TOhm against about 2.4 MOhm of the 6.6 pF summing

@@ -8,6 +8,7 @@ each run's spec/values.csv and spec/table.md.
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -22,10 +23,11 @@ CROSSING_RUNS = [
     ("sweeps/crossings_core.toml", ["weights"]),
 ]
 
-# Mismatch: settle and glitch with 8 samples at the three corners
+# Mismatch: settle and glitch with 8 samples, and the bias cell's power-up with 90, at the three corners
 MISMATCH_CORNERS = ["tt", "ss_cold", "ff_hot"]
-MISMATCH_RUNS = [("sweeps/mismatch.toml", ["glitch"]), ("sweeps/mismatch.toml", ["settle"])]
-SAMPLES = 8
+MISMATCH_RUNS = [("sweeps/mismatch.toml", ["glitch"], 8), ("sweeps/mismatch.toml", ["settle"], 8),
+                 ("sweeps/mismatch.toml", ["bias_ramp"], 90)]
+SAMPLE = re.compile(r"^(\S+) sample \d+$")
 
 
 def specs(config: Path) -> dict[str, dict]:
@@ -76,16 +78,33 @@ def table(config: str, spec: Path) -> list[str]:
 
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Where", "     - Figure", "     - Limit", "     - Row status over the run"]
+
+    # Group the samples of a row at each corner, in the order of the file
+    groups: dict[tuple[str, str], list[dict]] = {}
     with open(spec / "values.csv", newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
             raise SystemExit(f"sweeps: {spec / 'values.csv'} has no row, where, value and unit columns")
         for record in reader:
-            name = record["row"]
-            row = rows.get(name, {})
-            lines += [f"   * - {name}", f"     - {record['where']}",
-                      f"     - {record['value']} {record['unit']}".rstrip(),
-                      f"     - {limit_text(row)}", f"     - {status.get(name, 'not in table.md')}"]
+            match = SAMPLE.match(record["where"])
+            where = match.group(1) if match else record["where"]
+            groups.setdefault((record["row"], where), []).append(record)
+
+    for (name, where), records in groups.items():
+        row = rows.get(name, {})
+        unit = records[0]["unit"]
+        if len(records) == 1 and not SAMPLE.match(records[0]["where"]):
+            figure = f"{records[0]['value']} {unit}".rstrip()
+        else:
+            try:
+                values = [float(record["value"]) for record in records]
+            except ValueError as error:
+                raise SystemExit(f"sweeps: {spec / 'values.csv'} holds a value that is not a number ({error})")
+            samples = len({record["where"] for record in records})
+            counts = f"{len(values)} value{'s' if len(values) != 1 else ''}, {samples} sample{'s' if samples != 1 else ''}"
+            figure = f"{min(values):g} to {max(values):g} {unit}".rstrip() + f" ({counts})"
+        lines += [f"   * - {name}", f"     - {where}", f"     - {figure}",
+                  f"     - {limit_text(row)}", f"     - {status.get(name, 'not in table.md')}"]
     return lines
 
 
@@ -97,13 +116,13 @@ def main() -> int:
     args = parser.parse_args()
 
     if args.sweep == "crossings":
-        runs, corners, samples = CROSSING_RUNS, CROSSINGS, None
+        runs, corners = [(config, benches, None) for config, benches in CROSSING_RUNS], CROSSINGS
     else:
-        runs, corners, samples = MISMATCH_RUNS, MISMATCH_CORNERS, SAMPLES
+        runs, corners = MISMATCH_RUNS, MISMATCH_CORNERS
 
     # Run each configuration and tabulate it, writing the document after each run
     section = []
-    for config, benches in runs:
+    for config, benches, samples in runs:
         out = ROOT / "build" / "sweeps" / f"{args.sweep}-{Path(config).stem}-{'-'.join(benches)}"
         spec = run(config, benches, corners, out, args.cores, samples)
         section += ["", f"``signoff sim {config} {' '.join(benches)} --corner {','.join(corners)}"

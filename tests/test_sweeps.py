@@ -20,6 +20,25 @@ def test_table_keeps_every_value_with_its_limit_and_status():
     assert "   * - cm_stability\n     - ff_hot_wcs\n     - 44.2 deg\n     - at least 45 deg\n     - missed" in text
 
 
+def test_samples_of_a_corner_are_one_range(tmp_path):
+    shutil.copy(CASE / "table.md", tmp_path / "table.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "dm_stability,tt sample 2,80,deg,schematic\n"
+                                         "dm_stability,tt sample 1,71.5,deg,schematic\n"
+                                         "dm_stability,tt sample 1,75,deg,schematic\n"
+                                         "dm_stability,ff_hot sample 1,66,deg,schematic\n")
+    text = "\n".join(sweeps.table("sweeps/crossings.toml", tmp_path))
+    assert "   * - dm_stability\n     - tt\n     - 71.5 to 80 deg (3 values, 2 samples)" in text
+    assert "   * - dm_stability\n     - ff_hot\n     - 66 to 66 deg (1 value, 1 sample)" in text
+
+
+def test_a_value_that_is_no_number_fails(tmp_path):
+    shutil.copy(CASE / "table.md", tmp_path / "table.md")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ndm_stability,tt sample 1,none,deg,schematic\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        sweeps.table("sweeps/crossings.toml", tmp_path)
+
+
 def test_limits_follow_the_includes():
     rows = sweeps.specs(ROOT / "sweeps" / "crossings.toml")
     assert rows["carry_step_error"]["max"] == 0.5
