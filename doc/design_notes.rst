@@ -393,7 +393,28 @@ removed ran through, so the stop depends on the whole deck's time step and
 not on one draw alone. 40 fF on trig_p and trig_n, tried together with the
 repair above, kept all 24 psrr runs alive, but carry tt sample 3 then
 stopped at 0.361 us with the cause unrecorded, and the capacitors were taken
-back with that repair. The stop stays open (R23).
+back with that repair.
+
+A deck of the bias cell alone, ``benches/bias_ramp.sp`` (the supply of
+``held.inc`` with a 100 ns ramp and the kit's mismatch), stopped on 2 of 90
+draws at tt with the Schmitt trigger, at about 355 ns with "trouble with node
+avdd_l", so neither the array, the logic nor the other circuits are needed.
+Whether a draw stops depends on where the trip falls inside one long time
+step, which no capacitor on the trigger's nodes removes. The trigger is gone.
+The flag is now one long-channel inverter (0.3/2 um and 1/1 um) with 40 fF
+to AVDD on detect_b, and the hysteresis sits in the detector: xn_hyst_detect
+shorts the bottom of the nine detector units while the flag is bad, as
+xn_hyst does in the supply divider. The detector device is five diode units
+in place of eight, which puts the rising trip at 0.39 and the falling trip at
+0.35 of the core current at every corner (a block simulation with a forced
+core current). detect_b's edge is 0.15 to 0.22 V/ns and bias_ok's 0.9 to
+1.4 V/ns. 40 fF on bias_ok holds it below 0.06 V while AVDD ramps, where it
+rose to 0.6 to 0.8 V before and ready pulsed to 0.85 V at tt. The same deck
+with the same 90 draws then finished every run at tt, ss_cold and ff_hot
+(``signoff sim sweeps/mismatch.toml bias_ramp --samples 90``), with bias_ok
+high after 0.30 to 0.32 us at tt, 0.35 to 0.39 us at ss_cold, 0.29 to
+0.30 us at ff_hot and 0.40 to 0.43 us at ss, 3.0 V and 125 C, where the
+Schmitt trigger took 0.517 us.
 
 Glitch on the drawn core
 ------------------------

@@ -163,7 +163,7 @@ A row marked open names the work that will cover it.
        AVDD above a level set by a kit-resistor divider against vref. The
        divider's bottom unit is shorted until the comparator trips, which
        gives about 0.2 V of hysteresis (rising near 2.88 V, falling near
-       2.66 V), and the current flag goes through a Schmitt trigger.
+       2.66 V). The current flag's hysteresis sits in its detector (R25).
      - ``brownout.time_us`` and ``brownout.ready_rises`` at every corner,
        whole circuit with AVDD at 1.5 V for 5 us. ``startup.time_us`` with
        the AVDD at which bias_ok rose, at ramps of 1 us and 100 us.
