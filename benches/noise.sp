@@ -23,7 +23,7 @@ xcore
 + drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
 + sum_p sum_n outn outp vref dvdd 0 dac_core
 xota sum_p sum_n outp outn cmc ib_ota avdd 0 ota
-xcmfb outp outn vcm cmc ib_cmfb avdd 0 cmfb
+xcmfb outp outn vref cmc ib_cmfb avdd 0 cmfb
 xbias ib_ota ib_cmfb vcm bias_ok vref avdd 0 bias
 xswitch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd 0 fb_switch
 

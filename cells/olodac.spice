@@ -11,7 +11,7 @@ Xcore drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 dr
 
 * buffer
 Xota sum_p sum_n outp outn cmc ib_ota avdd vss ota
-Xcmfb outp outn vcm cmc ib_cmfb avdd vss cmfb
+Xcmfb outp outn vref cmc ib_cmfb avdd vss cmfb
 
 * bias, vcm and bias_ok
 Xbias ib_ota ib_cmfb vcm bias_ok vref avdd vss bias

@@ -41,9 +41,10 @@ XN9 sinkn ibias vss vss sg13_hv_nmos w=32u l=2u ng=8      ; 8 x Iref, the part o
 XN10 sinkp ibias vss vss sg13_hv_nmos w=32u l=2u ng=8     ; matched to XN9
 
 * Controlled sinks
-* These mirror the output diode of the CMFB cell at 7:1 and must keep its L.
-* A rising cmc raises the sink current and lowers the output common mode.
-XN11 sinkn cmc vss vss sg13_hv_nmos w=56u l=2u ng=14      ; 14 x Iref at balance, range 0 to 28 x Iref
+* The CMFB servoes these through its high-impedance output, so their current at
+* balance follows the rest of the output node, not their size. A rising cmc
+* raises the sink current and lowers the output common mode.
+XN11 sinkn cmc vss vss sg13_hv_nmos w=56u l=2u ng=14      ; about 14 x Iref at balance, long for output resistance
 XN12 sinkp cmc vss vss sg13_hv_nmos w=56u l=2u ng=14      ; matched to XN11
 
 * Estimated wiring loads

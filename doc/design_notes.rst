@@ -374,6 +374,53 @@ sensitivities say, and CI's draws put three of them in the tails. Because
 the psrr deck holds three circuits a run, and every corner takes the same
 draws, three circuits out of 24 cost seven runs of 24.
 
+The fix is voltage gain ahead of the controlled sinks. With a diode at the
+CMFB's output the sinks changed by about 0.375 mS per side, so every uA of
+imbalance moved the common mode 2.66 mV whatever the loop gain. XN3 is now a
+mirror output of XN4, so cmc is a high-impedance node that servoes the sinks,
+and an imbalance costs only the input offset that it needs at the pair. These
+versions were run:
+
+- One bias net and larger mirrors, with the diode output kept (above): held
+  1.627 to 1.677 V over 72 circuits, slowed the solver and was taken back.
+- The servo, with the sense divider at 16/33 of the outputs compared with a
+  tap of vref at the same voltage, which takes vcm's amplifier and ladder out
+  of the path: the psrr run with CI's 8 samples at tt, ss_cold and ff_hot
+  held every run alive and all 72 circuits between 1.641 and 1.656 V (about
+  3.5 mV rms), with rejection at 60.16 dB at worst; the common-mode margin
+  was 67.3 deg at ss_cold.
+- A reference tap filtered by a plain RC from vref, tried on the way, left
+  the common mode tens of mV low for several us after power-up at ss_cold:
+  both pair gates take charge from AVDD through their gate-to-well
+  capacitance while the supply ramps, and the two inputs lost it at
+  different rates.
+- The cell as it stands: the sense at 14/33 (0.70 V), the reference a
+  divider of vref at 0.7 whose tap has the sense node's resistance and
+  capacitance, so both inputs lose the power-up charge alike; the sense
+  capacitors cut from 0.4 pF to 0.17 pF so that with 0.22 pF of Miller
+  capacitance from each output to cmc the load per output is no larger; a
+  1.7 uA tail for a small pair gm; and a PMOS clamp from cmc that bounds cmc
+  at 1.45 to 1.75 V over the corners at power-up and at the refresh kick.
+
+With the last version, on the schematic of the buffer and the extracted
+core (``signoff sim signoff/olodac.toml BENCH --corner CORNER --samples
+0``), the common-mode loop has a low-frequency gain of 5.6e4 in reset and
+1.1e5 held at tt (about 55 before), and its phase margin is 73.3, 71.0 and
+73.7 deg at tt, ss_cold and ff_hot in reset and 78.4, 75.9 and 79.0 deg
+held; the differential margin is unchanged (76.7, 77.9 and 73.9 deg). Each
+operating point puts both summing nodes and the outputs' common mode within
+0.2 mV of each other at 1.6498 V. The refresh kicks the common mode
++25.3, +48.7 and +19.9 mV at tt, ss_cold and ff_hot (+35.3, +65.8 and
+-31.5 mV in the record above, made on the schematic core), and it is within
+1 mV 381, 251 and 394 ns after the slot starts (375, 387 and 363 ns). The
+full-scale step settles in 74.3, 106.3 and 54.5 ns (76.0, 106.8 and 57.3 ns
+in the last clean-clone CI run), the return from a refresh in 50.9, 72.3
+and 38.4 ns (51.2, 74.1 and 40.7), power at tt is 2.970 mW (3.12 mW), and
+droop at tt is 0.0147 LSB (0.015). The stored error of the reset,
+``settle.refresh_jump_lsb``, is 0.017, 0.004 and 0.024 LSB (0.013, 0.003
+and 0.022), a rise of under 0.005 LSB against its 0.1 LSB limit whose cause
+was not looked for.
+
 Schmitt edge and the time step
 ------------------------------
 With the extracted core and the new CMFB, three of eight psrr mismatch

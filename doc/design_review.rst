@@ -8,7 +8,8 @@ table says. No limit was eased.
 
 Later reviews read the landed circuit (R11 to R16), the drawn core with the
 data of a whole CI run (R17 to R20), runs at conditions that no CI corner
-holds (R21 to R23) and the plan of the modes before they are built (M1 to M5).
+holds (R21 to R23), the common mode, the power-up and the operating points
+(R24 to R28) and the plan of the modes before they are built (M1 to M5).
 A row marked open names the work that will cover it.
 
 .. list-table::
@@ -174,8 +175,9 @@ A row marked open names the work that will cover it.
        beside the parasitic capacitance of the sense node.
      - medium
      - The CMFB senses through a compensated divider to VSS with a PMOS
-       pair against half of vcm, so the sense follows the common mode at
-       every frequency.
+       pair, so the sense follows the common mode at every frequency. Its
+       reference is now a divider of vref with the same tap impedance
+       (R24).
      - The common-mode kick and recovery time after each refresh, logged by
        the settle bench at every corner. ``stability.cm_pm_deg``.
    * - R17
@@ -238,21 +240,80 @@ A row marked open names the work that will cover it.
        1.610 to 1.686 V (sigma 17.4 mV), three sigma 52 mV against the
        plan's 50 mV, while ``output_cm`` runs without mismatch.
      - medium
-     - Open. A repair with one bias net and larger mirrors (design note
-       "Common mode under mismatch") held 1.627 to 1.677 V in psrr with 8
-       samples but slowed the solver and was taken back; ripple_rejection
-       is pending.
-     - Open: a project row on the output common mode with 8 mismatch
-       samples at every corner.
+     - Closed by R24 and R27: the held common mode is the reset-state
+       balance, and the servoed sinks hold it (design note "Common mode
+       under mismatch").
+     - ``psrr.cm_v`` with 8 mismatch samples at every corner, the project
+       row output_cm_mismatch, and the seed-23 runs of ``make seed``.
    * - R23
      - ``carry`` at tt with 20 samples and seed 7 lost one sample to
        "timestep too small" at 0.362 us, inside the power-up.
      - medium
-     - Open. In CI's psrr run the stop was at the trigger's stack node
-       trig_p at 0.398 us; 40 fF there was tried and taken back with the
-       repair of R22 (design note "Schmitt edge and the time step").
-     - Open: carry and psrr with 20 samples at another seed at every corner,
-       recorded in ``doc/crossings.rst``.
+     - Closed by R25: the current flag has no latch (design note "Schmitt
+       edge and the time step").
+     - The bias cell's power-up with 90 draws at three corners (``make
+       mismatch``), and carry and psrr at seed 23 (``make seed``), in
+       ``doc/crossings.rst``.
+   * - R24
+     - The CMFB's output was a diode, so the output common mode moved
+       2.66 mV per uA of imbalance and followed every mirror error of the
+       OTA and CMFB: about 19 mV of sigma in reset, three sigma 57 mV
+       against 50 mV.
+     - high
+     - XN3 is a mirror output of XN4, so cmc is a high-impedance node that
+       servoes the OTA's sinks, with 0.22 pF of Miller capacitance from
+       each output to cmc and a PMOS clamp that bounds cmc. The sense
+       divider (14/33) is compared with a tap of vref, which takes vcm out
+       of the path.
+     - output_cm_mismatch (``psrr.cm_v``, 1.60 to 1.70 V, 8 samples at
+       every corner); ``stability.cm_pm_deg`` in reset and held at every
+       corner; the settle bench's logged kick and recovery; psrr at seed 23
+       (``make seed``).
+   * - R25
+     - The current flag's Schmitt trigger flipped inside one long time step
+       and stopped the solver at power-up: 2 of 90 draws of the bias cell
+       alone at tt.
+     - high
+     - No latch: the hysteresis sits in the detector (xn_hyst_detect) and
+       one long-L inverter with 40 fF drives detect_b; trips at 0.39 rising
+       and 0.35 falling of the core current; 40 fF on bias_ok holds it low
+       during the ramp.
+     - ``bias_ramp.ok_us`` and ``bias_ramp.ramp_peak_v`` with 90 draws at
+       tt, ss_cold and ff_hot (``sweeps/mismatch.toml``, ``make
+       mismatch``); ``startup.time_us``, ``brownout.time_us`` and
+       ``brownout.ready_rises`` at every corner.
+   * - R26
+     - An operating point that every DC method missed fell back silently to
+       ngspice's transient operating point, which gave a common mode of
+       1.771 V through decks whose DC loops close through 1 GH inductors.
+     - high
+     - .nodeset of the latches' nodes; ``optran 1 1 1 0 10u 0`` turns the
+       fallback off in every operating-point deck, so a missed operating
+       point voids the run; each deck checks its summing nodes and common
+       mode before any figure.
+     - The stability and noise decks and the model and agreement benches'
+       buffer deck at every corner in CI, each failing on the fallback, on
+       a common mode or summing node more than 50 mV from 1.65 V, or on
+       summing nodes more than 10 mV apart.
+   * - R27
+     - The reset-state spread (19 mV sigma) did not explain CI's 7 of 24
+       psrr runs outside 1.65 V +/- 50 mV.
+     - medium
+     - Found: each held circuit's common mode equals its reset-state value
+       within 1 mV in all 24 circuits at tt, and a DC operating point of the
+       same draws agrees within 0.5 mV. Three tail draws of the bias mirrors
+       (XNB1 at 3.1 sigma, the CMFB's XNM at 2.6 sigma) set the three
+       failing circuits, and each run holds three circuits (design note
+       "Common mode under mismatch").
+     - The psrr deck's log of each circuit's common mode in reset and held.
+   * - R28
+     - At 3.0 V and 125 C the OTA's DC gain at +/-1 V output falls to
+       72.6 dB (ss) and 69.6 dB (ff), about 0.15 LSB of bow, and the
+       summing-node switch reaches 682 to 987 Ohm against its 1 kOhm
+       comment.
+     - low
+     - Open: no row fails; both go into the record of the crossings.
+     - Open: the slow-hot and fast-cold crossings in ``doc/crossings.rst``.
    * - M1
      - With ``hold`` high, one hold gate's charge gives a pin step of
        -2.2 mV and +4.3 mV at codes 0 and 1023 (3.3 LSB differential), and

@@ -256,7 +256,7 @@ def buffer_deck(header: str, netlist: str, vdd: float, dvdd: float) -> str:
         "",
         "* buffer, bias and reset switch as in the whole circuit",
         "xota inp inn outp outn cmc ib_ota avdd 0 ota",
-        "xcmfb outp outn vcm cmc ib_cmfb avdd 0 cmfb",
+        "xcmfb outp outn vref cmc ib_cmfb avdd 0 cmfb",
         "xbias ib_ota ib_cmfb vcm bias_ok vref avdd 0 bias",
         "xswitch fb_reset ready bias_ok inp inn outp outn vcm avdd dvdd 0 fb_switch",
         "",
