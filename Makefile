@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists check-generated cosim sim pytest pytest-extracted test signoff layout extract crossings mismatch plots clean
+.PHONY: all netlists check-generated cosim sim pytest pytest-extracted test signoff layout extract crossings mismatch seed plots clean
 
 all: netlists cosim
 
@@ -93,6 +93,9 @@ crossings: cosim
 
 mismatch: cosim
 	$(PYTHON) scripts/sweeps.py mismatch
+
+seed: cosim layout extract
+	$(PYTHON) scripts/sweeps.py seed
 
 # Draw the datasheet's plots from the last signoff run of the whole circuit
 plots:

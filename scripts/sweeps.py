@@ -27,6 +27,13 @@ CROSSING_RUNS = [
 MISMATCH_CORNERS = ["tt", "ss_cold", "ff_hot"]
 MISMATCH_RUNS = [("sweeps/mismatch.toml", ["glitch"], 8), ("sweeps/mismatch.toml", ["settle"], 8),
                  ("sweeps/mismatch.toml", ["bias_ramp"], 90)]
+
+# Another draw: the ripple and carry benches at a seed that CI does not use, whole circuit.
+# The psrr deck holds three circuits a run, so its 36 runs hold 108 circuits.
+SEED = 23
+SEED_RUNS = [("signoff/olodac.toml", ["psrr"], ["tt"], 20),
+             ("signoff/olodac.toml", ["psrr"], ["ss_cold", "ff_hot"], 8),
+             ("signoff/olodac.toml", ["carry"], ["tt"], 8)]
 SAMPLE = re.compile(r"^(\S+) sample \d+$")
 
 
@@ -50,11 +57,20 @@ def limit_text(row: dict) -> str:
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def run(config: str, benches: list[str], corners: list[str], out: Path, cores: int, samples: int | None) -> Path:
-    """Run signoff sim and return its spec folder."""
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(cores), "--out", str(out)]
+def command_line(config: str, benches: list[str], corners: list[str], samples: int | None,
+                 seed: int | None) -> list[str]:
+    """The signoff sim command of one run, without its cores and folder."""
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if seed is not None:
+        command += ["--seed", str(seed)]
+    return command
+
+
+def run(command: list[str], out: Path, cores: int) -> Path:
+    """Run signoff sim and return its spec folder."""
+    command = [*command, "-j", str(cores), "--out", str(out)]
     print("sweeps: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
@@ -110,23 +126,25 @@ def table(config: str, spec: Path) -> list[str]:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("sweep", choices=["crossings", "mismatch"])
+    parser.add_argument("sweep", choices=["crossings", "mismatch", "seed"])
     parser.add_argument("-j", "--cores", type=int, default=6)
     parser.add_argument("--document", default="doc/crossings.rst")
     args = parser.parse_args()
 
     if args.sweep == "crossings":
-        runs, corners = [(config, benches, None) for config, benches in CROSSING_RUNS], CROSSINGS
+        runs = [(config, benches, CROSSINGS, None, None) for config, benches in CROSSING_RUNS]
+    elif args.sweep == "mismatch":
+        runs = [(config, benches, MISMATCH_CORNERS, samples, None) for config, benches, samples in MISMATCH_RUNS]
     else:
-        runs, corners = MISMATCH_RUNS, MISMATCH_CORNERS
+        runs = [(config, benches, corners, samples, SEED) for config, benches, corners, samples in SEED_RUNS]
 
     # Run each configuration and tabulate it, writing the document after each run
     section = []
-    for config, benches, samples in runs:
-        out = ROOT / "build" / "sweeps" / f"{args.sweep}-{Path(config).stem}-{'-'.join(benches)}"
-        spec = run(config, benches, corners, out, args.cores, samples)
-        section += ["", f"``signoff sim {config} {' '.join(benches)} --corner {','.join(corners)}"
-                    + (f" --samples {samples}" if samples else "") + "``", ""]
+    for index, (config, benches, corners, samples, seed) in enumerate(runs):
+        command = command_line(config, benches, corners, samples, seed)
+        out = ROOT / "build" / "sweeps" / f"{args.sweep}-{index}-{Path(config).stem}-{'-'.join(benches)}"
+        spec = run(command, out, args.cores)
+        section += ["", "``" + " ".join(command) + "``", ""]
         section += table(config, spec)
         write_section(ROOT / args.document, args.sweep, section)
     return 0

@@ -71,3 +71,17 @@ def test_document_without_markers_fails(tmp_path):
     document.write_text("Head only\n")
     with pytest.raises(SystemExit, match="no section for crossings"):
         sweeps.write_section(document, "crossings", ["table"])
+
+
+def test_command_line_carries_samples_and_seed():
+    assert sweeps.command_line("signoff/olodac.toml", ["psrr"], ["ss_cold", "ff_hot"], 8, 23) == [
+        "signoff", "sim", "signoff/olodac.toml", "psrr", "--corner", "ss_cold,ff_hot", "--samples", "8", "--seed", "23"]
+    assert sweeps.command_line("sweeps/crossings.toml", ["weights"], ["ss_cold_bcs"], None, None) == [
+        "signoff", "sim", "sweeps/crossings.toml", "weights", "--corner", "ss_cold_bcs"]
+
+
+def test_seed_runs_use_another_seed_than_ci():
+    # CI's signoff run takes the default draws; the seed sweep must not repeat them
+    assert sweeps.SEED not in (None, 0)
+    assert {tuple(corners) for _, benches, corners, _ in sweeps.SEED_RUNS if benches == ["psrr"]} == {
+        ("tt",), ("ss_cold", "ff_hot")}

@@ -114,10 +114,11 @@ Run the tests and the sign-off of every configuration in `signoff/`:
 
 `make test` runs the unit tests (`make pytest`) and then, after the extraction, the tests that read the extracted dac_core (`make pytest-extracted`, marked `extracted`). Either run fails when a test is skipped, and the extracted tests fail when `build/extracted/dac_core_merged.spice` is missing.
 
-Run the crossings of the corners and settle and glitch with mismatch, outside CI, and write their tables into `doc/crossings.rst`:
+Run the crossings of the corners, settle, glitch and the bias cell's power-up with mismatch, and the ripple and carry benches at a seed that CI does not take, outside CI, and write their tables into `doc/crossings.rst`:
 
     make crossings
     make mismatch
+    make seed
 
 Run the model bench at one corner, and the model again on its run folder with more draws:
 
