@@ -166,7 +166,7 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
 The refresh blanks the output. From the start of the refresh slot the output
 leaves the held value, sits near 0 V differential while Cf is reset, and is
 back within 0.5 LSB of the held value ``settle.blank_ns`` after the slot's
-start, 245.8 ns at tt and 274.2 ns at ss_cold with code 1023 held
+start, 250.9 ns at tt and 272.3 ns at ss_cold with code 1023 held
 (``signoff sim signoff/olodac.toml settle``, extracted array). The blank's
 error area is about the held differential voltage times 205 ns, -205 nV s at
 code 1023 and tt, and near zero at mid-scale. It repeats every 102.4 us,
@@ -182,6 +182,11 @@ refresh slot samples the code again, and that code is applied after it. The
 steady across both slots.
 
 At power-up, and whenever rst_n or ready is low, the switches stay closed.
+ready follows the bias cell's bias_ok, which needs the bias current above
+0.39 of its design value (it falls below 0.35) and AVDD above the supply
+comparator's trip. Both flags keep their hysteresis in the detector, with no
+latch, and bias_ok stays below 0.06 V while AVDD ramps (the bias cell alone
+with 90 mismatch draws a corner, ``make mismatch``, in ``doc/crossings.rst``).
 Once both are high the logic holds the reset for 7.5 us, so that the bias and
 the output common mode have settled, and its first slot is a refresh slot. A
 brown-out that drops AVDD to 1.5 V takes ready low, and the output returns
@@ -190,12 +195,11 @@ within the ``brownout_recovery`` time once AVDD is back.
 Results
 -------
 
-The figures come from one ``.ci/run`` on a clean clone on 23 December 2026,
+The figures come from one ``.ci/run`` on a clean clone on 24 December 2026,
 of the circuits as they stand, which ran ``signoff run signoff/olodac.toml``
-(SIGNOFF FAIL: the ripple row gave no value on 8 of its 24 mismatch runs,
-and is now listed in ``signoff/pending``; a later clean-clone run of the same
-circuits with that list ended in SIGNOFF OPEN) and ``signoff run
-signoff/dac_core.toml`` (SIGNOFF PASS). In every
+(SIGNOFF PASS) and ``signoff run signoff/dac_core.toml`` (SIGNOFF PASS), with
+``signoff/pending`` empty; ``signoff run --release`` on the same commit ended
+in SIGNOFF PASS on both. In every
 transistor row dac_core is its extracted netlist (capacitance only, from the
 drawn layout) and the OTA, CMFB, bias cell and reset switch are schematics
 with estimated wiring loads. Rows with mismatch give the range over 8 fixed
@@ -212,9 +216,9 @@ samples. The source column says where each figure comes from.
      - Limit
      - Source
    * - Carry step error (carry_step_error)
-     - 0.064 to 0.151 LSB
+     - 0.065 to 0.152 LSB
      - 0.044 to 0.157 LSB
-     - 0.076 to 0.186 LSB
+     - 0.077 to 0.186 LSB
      - at most 0.5 LSB
      - transistors, 8 samples, 100 mV of 1 MHz on AVDD
    * - Endpoint INL, 99.7th percentile (inl)
@@ -230,21 +234,21 @@ samples. The source column says where each figure comes from.
      - none
      - model, 1000 draws
    * - Full-scale step settled within 0.5 LSB (settle_step)
-     - 76.0 ns
-     - 106.8 ns
-     - 57.3 ns
+     - 74.3 ns
+     - 106.3 ns
+     - 54.5 ns
      - at most 200 ns
      - transistors
    * - Return from a refresh (settle_refresh)
-     - 51.2 ns
-     - 74.1 ns
-     - 40.7 ns
+     - 50.9 ns
+     - 72.3 ns
+     - 38.4 ns
      - at most 200 ns
      - transistors
    * - Stored error of a refresh (refresh_jump)
-     - 0.013 LSB
-     - 0.003 LSB
-     - 0.022 LSB
+     - 0.017 LSB
+     - 0.004 LSB
+     - 0.024 LSB
      - at most 0.1 LSB
      - transistors
    * - Droop over 102.4 us at 125 C (droop)
@@ -254,15 +258,15 @@ samples. The source column says where each figure comes from.
      - at most 0.25 LSB
      - transistors
    * - Rejection of 1 MHz AVDD ripple (ripple_rejection)
-     - 60.2 to 76.8 dB, 5 of 8 samples
-     - 60.6 to 76.2 dB, 6 of 8
-     - 60.2 to 77.4 dB, 5 of 8
-     - at least 50 dB, **pending**: the other runs give no value
+     - 59.4 to 69.2 dB
+     - 59.0 to 69.1 dB
+     - 59.3 to 69.1 dB
+     - at least 50 dB
      - transistors, 8 samples
    * - Mid-scale glitch area (glitch)
      - 0.30 pV s
-     - 0.12 pV s
-     - 0.47 pV s
+     - 0.11 pV s
+     - 0.49 pV s
      - at most 20 pV s
      - transistors
    * - SFDR, 100 kHz at 5 MS/s (sfdr, stretch)
@@ -278,9 +282,9 @@ samples. The source column says where each figure comes from.
      - at most 200 uV
      - .noise on transistors plus computed kT/C, an estimate
    * - Model against transistors at 16 codes (model_agreement)
-     - 0.011 LSB
+     - 0.015 LSB
      - 0.007 LSB
-     - 0.026 LSB
+     - 0.028 LSB
      - at most 0.25 LSB
      - transistors and model
    * - Worst settled error (function)
@@ -291,26 +295,32 @@ samples. The source column says where each figure comes from.
      - transistors with the logic
    * - Output common mode (output_cm)
      - 1.650 V
-     - 1.656 V
-     - 1.645 V
+     - 1.650 V
+     - 1.650 V
      - 1.60 to 1.70 V
      - transistors
+   * - Output common mode with mismatch (output_cm_mismatch)
+     - 1.642 to 1.656 V
+     - 1.642 to 1.655 V
+     - 1.641 to 1.656 V
+     - 1.60 to 1.70 V
+     - transistors, 8 samples, three held circuits a run
    * - Differential phase margin (dm_stability)
      - 76.7 deg
      - 77.9 deg
-     - 74.0 deg
+     - 73.9 deg
      - at least 60 deg
      - transistors
    * - Common-mode phase margin (cm_stability)
-     - 67.3 deg
-     - 68.0 deg
-     - 66.0 deg
+     - 73.3 deg
+     - 71.0 deg
+     - 73.7 deg
      - at least 45 deg
      - transistors
    * - Start-up after a 1 us / 100 us AVDD ramp (startup)
-     - 7.89 / 0 us
-     - 7.94 / 4.04 us
      - 7.83 / 0 us
+     - 7.94 / 4.04 us
+     - 7.73 / 0 us
      - at most 20 us
      - transistors with the logic
    * - Return from a brown-out to 1.5 V (brownout_recovery)
@@ -326,7 +336,7 @@ samples. The source column says where each figure comes from.
      - exactly 1
      - transistors with the logic
    * - Power, full-scale toggling at 5 MS/s (power)
-     - 3.12 mW
+     - 2.97 mW
      -
      -
      - at most 4 mW
@@ -370,11 +380,12 @@ samples. The source column says where each figure comes from.
 
 A start-up time of 0 means that the output had settled before the 100 us
 ramp ended. After a 1 us ramp the start-up and brown-out times are set by the
-logic's 7.5 us start-up hold. The ripple row gives no value on 8 of its 24
-runs: on 7 the output common mode at code 512 left the bench's 1.65 V +/-
-50 mV (1.590 to 1.700 V), and on one the solver stopped at power-up
-(``doc/design_notes.rst``, common mode under mismatch and Schmitt edge and
-the time step). The glitch row is met after four recorded attempts on the
+logic's 7.5 us start-up hold. The CMFB servoes the OTA's controlled sinks,
+so the output common mode under mismatch follows the CMFB's own offset and
+not the mirrors' errors (``doc/design_notes.rst``, common mode under
+mismatch): at seed 23, which CI does not take (``make seed``, a separate
+run), the 108 held circuits of 36 ripple runs sat between 1.642 and 1.657 V,
+3.0 to 3.4 mV rms at each corner, and every run was alive. The glitch row is met after four recorded attempts on the
 drawn core (same document, glitch on the drawn core), and the SFDR stretch
 row is set by the refresh slot (same document, SFDR and the refresh slot).
 
@@ -386,10 +397,10 @@ final value (511 to 512 and back), less the area of a one-LSB step (512 to
 513 and back) scaled to the same height, the worst of up and down. The
 subtraction removes the settling that any 1-LSB step has and keeps the part
 that belongs to the mid-scale carry. The raw areas are printed beside the
-net figure: +/-20.4 pV s at tt, +/-25.8 at ss_cold and +/-15.7 at ff_hot in
-the run above, against a net 0.30, 0.12 and 0.47 pV s. With 8 mismatch
-samples (``make mismatch``, a separate run) the net area reached 4.57 pV s at
-tt, 6.47 at ss_cold and 3.15 at ff_hot.
+net figure: +/-20.2 pV s at tt, +/-25.5 at ss_cold and +/-15.7 at ff_hot in
+the run above, against a net 0.30, 0.11 and 0.49 pV s. With 8 mismatch
+samples (``make mismatch``, a separate run) the net area reached 4.55 pV s at
+tt, 6.43 at ss_cold and 4.14 at ff_hot.
 
 .. figure:: glitch.png
 

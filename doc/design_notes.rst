@@ -421,6 +421,14 @@ droop at tt is 0.0147 LSB (0.015). The stored error of the reset,
 and 0.022), a rise of under 0.005 LSB against its 0.1 LSB limit whose cause
 was not looked for.
 
+Under mismatch the common mode now follows the CMFB's own offset. CI's psrr
+run (8 samples at each corner, CI's seeds, clean clone on 24 December 2026)
+held its 72 circuits between 1.641 and 1.656 V, samples 2, 6 and 8 of the
+table above at 1.649, 1.642 and 1.652 V in their code-512 circuit at tt, and
+``make seed`` (seed 23) held 108 circuits at 3.0, 3.3 and 3.4 mV rms at tt,
+ss_cold and ff_hot, the same in reset as held within 0.1 mV rms, against
+23.8 mV rms before. Three sigma is about 10 mV, inside the 25 mV budget.
+
 Schmitt edge and the time step
 ------------------------------
 With the extracted core and the new CMFB, three of eight psrr mismatch

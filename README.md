@@ -20,31 +20,32 @@ OLODAC is a 10-bit differential charge-redistribution reference DAC with a fully
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 23 December 2026, of the circuits as they stand (the run of the commit "Read the scaled drivers in the test of the extracted core's devices"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched). `signoff run signoff/olodac.toml` ended in SIGNOFF FAIL, because the ripple row gave no value on 8 of its 24 mismatch runs: in 7 the output common mode left the bench's 1.65 V +/- 50 mV and one stopped the solver at power-up. That row is now listed in `signoff/pending`, and a later `.ci/run` on a clean clone with that list (2421 s) ended in SIGNOFF OPEN for `signoff/olodac.toml`, with the ripple row open and the faults caught, 3 of 3. In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry and ripple rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
+The figures below come from one `.ci/run` on a clean clone on 24 December 2026, of the circuits as they stand (the run of the commit "Record the bias cell's 90 power-up draws, settle and glitch with mismatch, and the ripple and carry runs at seed 23"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched) and `signoff run signoff/olodac.toml` in SIGNOFF PASS, with the planted faults caught, 3 of 3, and `signoff/pending` empty. On the same commit, `signoff run --release` ended in SIGNOFF PASS on both configurations, with the lock compared (olodac: spec 28 of 28, faults 3 of 3; dac_core: DRC, LVS, extraction, spec 3 of 3, faults 1 of 1). In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry, ripple and output_cm_mismatch rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| carry_step_error | carry.step_error_lsb | 0.064 to 0.151 LSB | 0.044 to 0.157 LSB | 0.076 to 0.186 LSB | at most 0.5 LSB |
+| carry_step_error | carry.step_error_lsb | 0.065 to 0.152 LSB | 0.044 to 0.157 LSB | 0.077 to 0.186 LSB | at most 0.5 LSB |
 | inl (model) | model.inl_p997_lsb | 0.278 LSB | 0.289 LSB | 0.288 LSB | at most 1 LSB |
-| settle_step | settle.step_ns | 76.0 ns | 106.8 ns | 57.3 ns | at most 200 ns |
-| settle_refresh | settle.refresh_ns | 51.2 ns | 74.1 ns | 40.7 ns | at most 200 ns |
+| settle_step | settle.step_ns | 74.3 ns | 106.3 ns | 54.5 ns | at most 200 ns |
+| settle_refresh | settle.refresh_ns | 50.9 ns | 72.3 ns | 38.4 ns | at most 200 ns |
 | droop (125 C) | droop.droop_lsb | 0.015 LSB | 0.009 LSB | 0.016 LSB | at most 0.25 LSB |
-| ripple_rejection (pending) | psrr.rejection_db | 60.2 to 76.8 dB (5 of 8 samples) | 60.6 to 76.2 dB (6 of 8) | 60.2 to 77.4 dB (5 of 8) | at least 50 dB |
-| glitch | glitch.area_pvs | 0.30 pV s | 0.12 pV s | 0.47 pV s | at most 20 pV s |
-| power | power.total_mw | 3.12 mW | | | at most 4 mW |
+| ripple_rejection | psrr.rejection_db | 59.4 to 69.2 dB | 59.0 to 69.1 dB | 59.3 to 69.1 dB | at least 50 dB |
+| glitch | glitch.area_pvs | 0.30 pV s | 0.11 pV s | 0.49 pV s | at most 20 pV s |
+| power | power.total_mw | 2.97 mW | | | at most 4 mW |
 | sfdr (stretch, model) | model.sfdr_dbc | 53.6 dBc | 53.6 dBc | 53.5 dBc | at least 66 dBc |
 | noise (stretch) | noise.total_uv | 91.1 uV | 78.6 uV | 108.5 uV | at most 200 uV |
-| model_agreement | agree.max_diff_lsb | 0.011 LSB | 0.007 LSB | 0.026 LSB | at most 0.25 LSB |
-| dm_stability | stability.dm_pm_deg | 76.7 deg | 77.9 deg | 74.0 deg | at least 60 deg |
-| cm_stability | stability.cm_pm_deg | 67.3 deg | 68.0 deg | 66.0 deg | at least 45 deg |
-| startup, 1 us ramp | startup.time_us | 7.89 us | 7.94 us | 7.83 us | at most 20 us |
+| model_agreement | agree.max_diff_lsb | 0.015 LSB | 0.007 LSB | 0.028 LSB | at most 0.25 LSB |
+| dm_stability | stability.dm_pm_deg | 76.7 deg | 77.9 deg | 73.9 deg | at least 60 deg |
+| cm_stability | stability.cm_pm_deg | 73.3 deg | 71.0 deg | 73.7 deg | at least 45 deg |
+| startup, 1 us ramp | startup.time_us | 7.83 us | 7.94 us | 7.73 us | at most 20 us |
 | startup, 100 us ramp | startup.time_us | 0 us | 4.04 us | 0 us | at most 20 us |
 | function_tt, function | function.max_error_pct | 0.021 % | 0.019 % | 0.029 % | at most 2 % |
 | logic_bench, logic_reset (RTL) | logic.failures, logic.unknown_outputs | 0, 0 | | | 0 |
 | setup_slack, hold_slack (routed logic) | flow.setup_slack_ns, flow.hold_slack_ns | 7.61 ns, 0.131 ns | | | at least 0 |
 | route_violations (routed logic) | flow.route_violations | 0 | | | 0 |
-| output_cm (project row) | function.cm_v | 1.650 V | 1.656 V | 1.645 V | 1.65 V +/- 50 mV |
-| refresh_jump (project row) | settle.refresh_jump_lsb | 0.013 LSB | 0.003 LSB | 0.022 LSB | at most 0.1 LSB |
+| output_cm (project row) | function.cm_v | 1.650 V | 1.650 V | 1.650 V | 1.65 V +/- 50 mV |
+| output_cm_mismatch (project row) | psrr.cm_v | 1.642 to 1.656 V | 1.642 to 1.655 V | 1.641 to 1.656 V | 1.65 V +/- 50 mV |
+| refresh_jump (project row) | settle.refresh_jump_lsb | 0.017 LSB | 0.004 LSB | 0.024 LSB | at most 0.1 LSB |
 | brownout_recovery (project row) | brownout.time_us | 7.74 us | 7.94 us | 7.58 us | at most 20 us |
 | brownout_ready (project row) | brownout.ready_rises | 1 | 1 | 1 | exactly 1 |
 | logic_drive, logic_fb_reset, logic_refresh (project rows) | cosim mismatches | 0 | | | 0 |
@@ -52,9 +53,11 @@ The figures below come from one `.ci/run` on a clean clone on 23 December 2026, 
 | carry_weights (dac_core.toml) | weights.carry_error_lsb | 0.009 LSB | 0.025 LSB | 0.040 LSB | at most 0.1 LSB |
 | moment (project row, dac_core.toml) | weights.moment_pvs | 2.88 pV s | 3.19 pV s | 2.55 pV s | at most 10 pV s |
 
-The settle bench also prints the blank of a refresh, `settle.blank_ns`, with no row: 240.7 ns at tt in that run, with an error area of -199 nV s. The planted faults of `signoff/olodac.toml` (the bias cell's start-up device, the far node's Cx and Cc swapped in the array generator, the logic's refresh counter one slot short) were all caught, 3 of 3. The glitch row is met on the drawn core after four recorded attempts (`doc/design_notes.rst`, glitch on the drawn core); with 8 mismatch samples (`make mismatch`, a separate run) it reached 4.57 pV s at tt, 6.47 at ss_cold and 3.15 at ff_hot. The SFDR stretch row is set by the refresh slot, which puts the output near 0 V for one slot in 512 (same document).
+The settle bench also prints the blank of a refresh, `settle.blank_ns`, with no row: 250.9 ns at tt in that run, with an error area of -206 nV s. The planted faults of `signoff/olodac.toml` are the bias cell's start-up device, the far node's Cx and Cc swapped in the array generator and the logic's refresh counter one slot short. The glitch row is met on the drawn core after four recorded attempts (`doc/design_notes.rst`, glitch on the drawn core); with 8 mismatch samples (`make mismatch`, a separate run) it reached 4.55 pV s at tt, 6.43 at ss_cold and 4.14 at ff_hot. The SFDR stretch row is set by the refresh slot, which puts the output near 0 V for one slot in 512 (same document).
 
-The whole CI run took about 2776 s (46 min) on 8 cores, from the clone to the last line of its log. Both configurations run side by side, and the rows of `signoff/olodac.toml` took 2356 s and its faults 379 s.
+The output common mode under mismatch is held by the CMFB's servo (design note "Common mode under mismatch"): the 24 ripple runs' 72 held circuits sat between 1.641 and 1.656 V, and at seed 23 (`make seed`, a separate run) 108 circuits sat between 1.642 and 1.657 V with 3.0 to 3.4 mV rms at each corner, every run alive.
+
+The whole CI run took 2204 s (37 min) on 8 cores, from the clone to the last line of its log. Run it on an otherwise idle machine: the settle bench at ss_cold takes about 14 minutes of the 30 that signoff allows a run, and a first run of the same circuits that shared the cores with the sweeps of `make mismatch` and `make seed` ran past that limit and gave no settle figure at ss_cold.
 
 ## Drawn core
 
