@@ -91,7 +91,7 @@ test: check-generated cosim pytest pytest-extracted signoff
 crossings: cosim
 	$(PYTHON) scripts/sweeps.py crossings
 
-mismatch: cosim
+mismatch: cosim layout extract
 	$(PYTHON) scripts/sweeps.py mismatch
 
 seed: cosim layout extract

@@ -3,10 +3,10 @@
 .subckt cmfb outp outn vref cmc ibias avdd vss
 
 * Output sense at 14/33
-* The capacitive ratio equals the resistive one once the resistors' own
-* capacitance and the pair's gate are counted, so a common-mode step reaches the
+* The capacitive ratio is set near the resistive one, with the resistors' own
+* capacitance and the pair's gate counted, so a common-mode step reaches the
 * pair at once. XCB is set for a flat transfer at ss_cold, where the divider's
-* time constant is longest.
+* time constant is longest; the transfer is least flat at ff_hot.
 XRP outp sense vss rhigh w=0.5u l=200u b=10        ; about 6.5 MOhm per side, a lower value costs OTA gain
 XRN outn sense vss rhigh w=0.5u l=200u b=10        ; matched to XRP
 XRB1 sense vss vss rhigh w=0.5u l=147.206u b=10    ; with XRB2, 14/19 of XRP in parallel with XRN

@@ -153,7 +153,7 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Drive lines take the code
      - start of slot n + 1, 200 ns after sampling
    * - Full-scale step within 0.5 LSB
-     - 47.8 to 93.5 ns into slot n + 1 over the corners
+     - 54.5 to 106.3 ns into slot n + 1 over the corners
    * - Refresh slot
      - every 512th slot, 102.4 us apart
    * - Reset switches open in a refresh slot
@@ -161,7 +161,10 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Code applied again
      - start of the next slot
    * - Output back within 0.5 LSB of its value before the refresh
-     - 33.3 to 61.7 ns after the code is applied again
+     - 38.4 to 72.3 ns after the code is applied again (``settle.refresh_ns``)
+
+The settling times in this table come from the CI run of the results table
+below, on the extracted array with the buffer's schematics.
 
 The refresh blanks the output. From the start of the refresh slot the output
 leaves the held value, sits near 0 V differential while Cf is reset, and is
@@ -174,7 +177,7 @@ that is at 9.77 kHz. A buck converter's error loop sees it as a pulse on its
 setpoint, and a loop with a crossover frequency f_c turns a pulse of area A
 into a dip of about 2 pi f_c A in the regulated voltage: about 64 mV for the
 full-scale pulse and a 50 kHz crossover. Keep the crossover low, or feed the
-setpoint through a filter that is slow against 245 ns, where the dip matters.
+setpoint through a filter that is slow against 250 ns, where the dip matters.
 
 The code sampled in the slot before a refresh slot is never applied: the
 refresh slot samples the code again, and that code is applied after it. The
@@ -482,7 +485,7 @@ three corners and holds each figure to the specification's limit:
 
     make test                                        # tests, then signoff run on every configuration
     signoff sim signoff/olodac.toml settle --corner tt   # one bench at one corner
-    make crossings mismatch                          # sweeps outside CI, written to doc/crossings.rst
+    make crossings mismatch seed                     # sweeps outside CI, written to doc/crossings.rst
     make logic-test flow                             # the logic's testbench and its OpenROAD flow
 
 ``benches/README.rst`` describes every bench and its figures. The plots of

@@ -81,7 +81,7 @@ def test_command_line_carries_samples_and_seed():
 
 
 def test_seed_runs_use_another_seed_than_ci():
-    # CI's signoff run takes the default draws; the seed sweep must not repeat them
+    # CI's signoff run passes no seed; the seed sweep names one of its own for both psrr runs
     assert sweeps.SEED not in (None, 0)
     assert {tuple(corners) for _, benches, corners, _ in sweeps.SEED_RUNS if benches == ["psrr"]} == {
         ("tt",), ("ss_cold", "ff_hot")}
