@@ -2,9 +2,13 @@ OLODAC brown-out testbench
 .include $ROOT/cells/olodac.spice
 .include $ROOT/benches/ctrl.inc
 
+* ngspice tightens trtol from 7 to 1 when XSPICE devices are present. Keep 7,
+* as in the function, carry and glitch decks (see the bench notes for its effect here).
+.option xtrtol=7
+
 * supplies through their source impedance
-* AVDD falls to 1.5 V in 1 us at 10 us, stays there 5 us and returns in 1 us.
-vavdd avdd_src 0 pwl(0 0 100n {vdd} 10u {vdd} 11u 1.5 16u 1.5 17u {vdd})
+* AVDD falls to 1.5 V in 1 us at 7 us, stays there 5 us and returns in 1 us.
+vavdd avdd_src 0 pwl(0 0 100n {vdd} 7u {vdd} 8u 1.5 13u 1.5 14u {vdd})
 ravdd avdd_src avdd_l 0.5
 lavdd avdd_l avdd 1n
 vdvdd dvdd_src 0 pwl(0 0 50n {dvdd})
@@ -14,10 +18,10 @@ vvref vref_src 0 pwl(0 0 50n 1.0)
 rvref vref_src vref_l 2
 lvref vref_l vref 2n
 
-* clock from the start, reset released at 0.5 us
+* clock from the start, reset released at 1 us, after ready has risen
 vclk clk_src 0 sin({0.5*dvdd} {0.5*dvdd} 20meg 0 0 -90)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 500n 0 501n {dvdd})
+vrst rst_src 0 pwl(0 0 1000n 0 1001n {dvdd})
 rrst rst_src rst_n 1k
 
 * code 768 held from the start
@@ -72,8 +76,8 @@ save v(outp) v(outn) v(bias_ok) v(ready) v(refresh) v(avdd) v(dvdd) i(vavdd)
 * Run 22 us past the return
 * A recovery of up to 20 us is read, and the output must then stay in the band
 * for the last 2 us.
-let t_fall = 10e-6
-let t_return = 17e-6
+let t_fall = 7e-6
+let t_return = 14e-6
 let stop_time = t_return + 22e-6
 tran 10n $&stop_time
 
@@ -82,8 +86,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata brownout.dat v(outp) v(outn) v(bias_ok) v(ready) v(refresh) v(avdd)
 
-let t_fall = 10e-6
-let t_return = 17e-6
+let t_fall = 7e-6
+let t_return = 14e-6
 let stop_time = time[length(time) - 1]
 let vd = v(outp) - v(outn)
 let cm = 0.5 * (v(outp) + v(outn))
@@ -96,8 +100,10 @@ let alive = 1
 let t_refresh = 0
 meas tran t_refresh when v(refresh)=0.6 rise=1
 let slot0 = t_refresh - 0.5e-9
-let expected = 8115.6e-9
-if abs(slot0 - expected) > 20e-9
+* rst_n is released after ready has risen at every corner and crossing, so the
+* slot does not move with ready; one clock either way is allowed.
+let expected = 5115.6e-9
+if abs(slot0 - expected) > 75e-9
   echo "brownout: refresh slot at $&slot0 s, not at $&expected s"
   let alive = 0
 end
@@ -108,11 +114,11 @@ let bias_ok_v = 0
 let avdd_v = 0
 let held_v = 100
 let cm_v = 100
-meas tran i_avdd avg i(vavdd) from=9.5u to=9.9u
-meas tran bias_ok_v find v(bias_ok) at=9.9u
-meas tran avdd_v find v(avdd) at=9.9u
-meas tran held_v find vd at=9.9u
-meas tran cm_v find cm at=9.9u
+meas tran i_avdd avg i(vavdd) from=6.5u to=6.9u
+meas tran bias_ok_v find v(bias_ok) at=6.9u
+meas tran avdd_v find v(avdd) at=6.9u
+meas tran held_v find vd at=6.9u
+meas tran cm_v find cm at=6.9u
 let i_avdd = -i_avdd
 if i_avdd < 0.45e-3
   echo "brownout: AVDD current $&i_avdd A is too low"

@@ -10,16 +10,16 @@ vready ready 0 pwl(0 0 700n 0 701n {dvdd})
 
 * Count the code once per slot, changing it halfway through each slot
 * Bit 9 is inverted, so slot m samples code (m + 512) mod 1024.
-vcode0 code0 0 pulse(0 {dvdd} 8404.5n 1n 1n 199n 400n)
-vcode1 code1 0 pulse(0 {dvdd} 8604.5n 1n 1n 399n 800n)
-vcode2 code2 0 pulse(0 {dvdd} 9004.5n 1n 1n 799n 1600n)
-vcode3 code3 0 pulse(0 {dvdd} 9804.5n 1n 1n 1599n 3200n)
-vcode4 code4 0 pulse(0 {dvdd} 11404.5n 1n 1n 3199n 6400n)
-vcode5 code5 0 pulse(0 {dvdd} 14604.5n 1n 1n 6399n 12800n)
-vcode6 code6 0 pulse(0 {dvdd} 21004.5n 1n 1n 12799n 25600n)
-vcode7 code7 0 pulse(0 {dvdd} 33804.5n 1n 1n 25599n 51200n)
-vcode8 code8 0 pulse(0 {dvdd} 59404.5n 1n 1n 51199n 102400n)
-vcode9 code9 0 pulse({dvdd} 0 110604.5n 1n 1n 102399n 204800n)
+vcode0 code0 0 pulse(0 {dvdd} 4904.5n 1n 1n 199n 400n)
+vcode1 code1 0 pulse(0 {dvdd} 5104.5n 1n 1n 399n 800n)
+vcode2 code2 0 pulse(0 {dvdd} 5504.5n 1n 1n 799n 1600n)
+vcode3 code3 0 pulse(0 {dvdd} 6304.5n 1n 1n 1599n 3200n)
+vcode4 code4 0 pulse(0 {dvdd} 7904.5n 1n 1n 3199n 6400n)
+vcode5 code5 0 pulse(0 {dvdd} 11104.5n 1n 1n 6399n 12800n)
+vcode6 code6 0 pulse(0 {dvdd} 17504.5n 1n 1n 12799n 25600n)
+vcode7 code7 0 pulse(0 {dvdd} 30304.5n 1n 1n 25599n 51200n)
+vcode8 code8 0 pulse(0 {dvdd} 55904.5n 1n 1n 51199n 102400n)
+vcode9 code9 0 pulse({dvdd} 0 107104.5n 1n 1n 102399n 204800n)
 
 * Logic inputs
 ainputs [ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ready rst_n clk ]
@@ -116,7 +116,7 @@ repeat 21
   let k = k + 1
 end
 
-tran 1n 111.7u
+tran 1n 108.2u
 
 * Resample on a 1 ns grid, so that an index is a time in ns
 set raw_plot = $curplot
@@ -141,18 +141,18 @@ let fb_open1_ns = (switch_open1 - refresh_rise1) * 1e9
 let fb_open2_ns = (switch_open2 - refresh_rise2) * 1e9
 
 * Measure the skew of one array edge
-* Slot 513 starts at 110905 ns: P elements 0 to 7 fall, N lines 8 to 20 rise.
+* Slot 513 starts at 107405 ns: P elements 0 to 7 fall, N lines 8 to 20 rise.
 let edge_times = vector(21)
 let k = 0
 repeat 8
   let edge = 0
-  meas tran edge when v(drive_p$&k)=$&threshold td=110800n fall=1
+  meas tran edge when v(drive_p$&k)=$&threshold td=107300n fall=1
   let edge_times[$&k] = edge
   let k = k + 1
 end
 repeat 13
   let edge = 0
-  meas tran edge when v(drive_n$&k)=$&threshold td=110800n rise=1
+  meas tran edge when v(drive_n$&k)=$&threshold td=107300n rise=1
   let edge_times[$&k] = edge
   let k = k + 1
 end
@@ -169,14 +169,14 @@ setplot $grid_plot
 let threshold = 0.5 * v(dvdd)[0]
 
 * List the check points
-* Hold points come first, then the slots. Slot m starts at 8305 + 200 m ns and is read 100 ns in.
+* Hold points come first, then the slots. Slot m starts at 4805 + 200 m ns and is read 100 ns in.
 let points = 0
 let point_time = vector(64)
 let point_p = vector(64)
 let point_n = vector(64)
 let point_fb = vector(64)
 let point_refresh = vector(64)
-foreach hold_time 200 600 4000 8200
+foreach hold_time 200 600 2500 4700
   let point_time[$&points] = $hold_time
   let point_p[$&points] = 512
   let point_n[$&points] = 512
@@ -186,7 +186,7 @@ foreach hold_time 200 600 4000 8200
 end
 foreach slot 0 1 2 3 4 5 6 7 8 9 10 11 12 62 63 64 65 66 126 127 128 129 130 510 511 512 513 514 515
   let m = $slot
-  let read_time = 8405 + 200 * m
+  let read_time = 4905 + 200 * m
   let frame_slot = m - 512 * floor(m / 512)
   let applied = (m + 511) - 1024 * floor((m + 511) / 1024)
   if frame_slot eq 0

@@ -19,11 +19,12 @@ rvref vref_src vref_l 2
 lvref vref_l vref 2n
 
 * 20 MHz sine clock, as from a crystal oscillator, and reset release
-* rst_n is released 0.5 us in. The logic then holds the reset for its 7.5 us start-up hold.
+* rst_n is released 1 us in, after ready has risen at every corner and crossing.
+* The logic then holds the reset for its 4 us start-up hold.
 * A sine has no corners, so the clock adds no breakpoint at every edge.
 vclk clk_src 0 sin({0.5*dvdd} {0.5*dvdd} 20meg 0 0 -90)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 500n 0 501n {dvdd})
+vrst rst_src 0 pwl(0 0 1000n 0 1001n {dvdd})
 rrst rst_src rst_n 1k
 
 * logic
@@ -52,7 +53,7 @@ xcln outn 0 cap_cmim w=36.5u l=36.5u
 .control
 set num_threads=1
 save v(outp) v(outn) v(refresh) v(bias_ok) v(avdd) i(vavdd)
-tran 5n 15.2u
+tran 5n 12.2u
 wrdata function.dat v(outp) v(outn) v(refresh)
 
 let vd = v(outp) - v(outn)
@@ -63,9 +64,13 @@ compose codes values 0 1023 512 511 256 768 63 64 960 959 128 896 341 682 1 1022
 let t_refresh = 0
 meas tran t_refresh when v(refresh)=0.6 rise=1
 let slot0 = t_refresh - 0.5e-9
-let expected = 8115.6e-9
+* The slot must sit where the code stimulus expects it. rst_n is released
+* after ready has risen at every corner and crossing, so the slot does not move
+* with ready. Each code changes half a slot before the edge that samples it, so
+* a slot one clock early or late still samples every code as planned.
+let expected = 5115.6e-9
 let alive = 1
-if abs(slot0 - expected) > 20e-9
+if abs(slot0 - expected) > 75e-9
   echo "function: refresh slot at $&slot0 s, not at $&expected s"
   let alive = 0
 end
@@ -73,10 +78,10 @@ end
 * Check that the circuit is alive
 let i_avdd = 0
 let bias_ok_v = 0
-meas tran i_avdd avg i(vavdd) from=8.0u to=8.1u
+meas tran i_avdd avg i(vavdd) from=5.0u to=5.1u
 let avdd_v = 0
-meas tran bias_ok_v find v(bias_ok) at=8.1u
-meas tran avdd_v find v(avdd) at=8.1u
+meas tran bias_ok_v find v(bias_ok) at=5.1u
+meas tran avdd_v find v(avdd) at=5.1u
 let i_avdd = -i_avdd
 if i_avdd < 0.45e-3
   echo "function: AVDD current $&i_avdd A is too low"

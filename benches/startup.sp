@@ -2,6 +2,10 @@ OLODAC start-up testbench
 .include $ROOT/cells/olodac.spice
 .include $ROOT/benches/ctrl.inc
 
+* ngspice tightens trtol from 7 to 1 when XSPICE devices are present. Keep 7,
+* as in the function, carry and glitch decks (see the bench notes for its effect here).
+.option xtrtol=7
+
 .csparam ramp_us = {ramp_us}
 
 * supplies through their source impedance

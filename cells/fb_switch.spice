@@ -33,7 +33,7 @@ xn_off2 close_b off_b vss vss sg13_hv_nmos w=4u l=0.45u ; drives about 0.2 pF of
 * stores up to 0.3 LSB until the next refresh.
 xn_p1 sum_p close mid_p vss sg13_hv_nmos w=16u l=0.45u ng=2 ; passes the 1.65 V reset level at 3.0 V and -40 C
 xn_p2 mid_p close outn vss sg13_hv_nmos w=12u l=0.45u ng=2 ; wider, its charge goes to outn and vcm
-xp_p2 mid_p close_b outn avdd sg13_hv_pmos w=24u l=0.4u ng=4 ; wider, keeps the whole switch under 1 kOhm
+xp_p2 mid_p close_b outn avdd sg13_hv_pmos w=24u l=0.4u ng=4 ; wider: the whole switch reads 458 Ohm at tt and 1136 Ohm at ss, 3.0 V, 125 C (margins bench), 7.5 ns with the 6.6 pF summing node
 xn_p3 mid_p close_b vcm vss sg13_hv_nmos w=1u l=0.45u ; small, only holds the middle node
 xp_p3 mid_p close vcm avdd sg13_hv_pmos w=1u l=0.4u ; small, only holds the middle node
 

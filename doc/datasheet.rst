@@ -190,8 +190,8 @@ ready follows the bias cell's bias_ok, which needs the bias current above
 comparator's trip. Both flags keep their hysteresis in the detector, with no
 latch, and bias_ok stays below 0.06 V while AVDD ramps (the bias cell alone
 with 90 mismatch draws a corner, ``make mismatch``, in ``doc/crossings.rst``).
-Once both are high the logic holds the reset for 7.5 us, so that the bias and
-the output common mode have settled, and its first slot is a refresh slot. A
+Once both are high the logic holds the reset for 4 us (80 clock cycles), so
+that the bias and the output common mode have settled, and its first slot is a refresh slot. A
 brown-out that drops AVDD to 1.5 V takes ready low, and the output returns
 within the ``brownout_recovery`` time once AVDD is back.
 
@@ -383,7 +383,7 @@ samples. The source column says where each figure comes from.
 
 A start-up time of 0 means that the output had settled before the 100 us
 ramp ended. After a 1 us ramp the start-up and brown-out times are set by the
-logic's 7.5 us start-up hold. The CMFB servoes the OTA's controlled sinks,
+logic's 4 us start-up hold. The CMFB servoes the OTA's controlled sinks,
 so the output common mode under mismatch follows the CMFB's own offset and
 not the mirrors' errors (``doc/design_notes.rst``, common mode under
 mismatch): at seed 23, which CI does not take (``make seed``, a separate

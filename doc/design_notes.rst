@@ -101,6 +101,51 @@ benches that ran the logic released rst_n 8 us in to avoid this; they now
 release it at 0.5 us and the hold puts the first slot at the same time as
 before. The same run then gave 7.83 us.
 
+Benches blind to a late ready
+-----------------------------
+``signoff sim signoff/olodac.toml function --corner ss_cold --at vdd=3.0
+--at temp=125`` printed no figure: every code read within 0.04 % of its
+ideal value, but ready rose after the release of rst_n at 0.5 us and the
+first refresh slot came one clock late, so the deck's check of slot 0
+(within 20 ns of its planned time) declared the circuit dead. The benches
+that run the logic now release rst_n at 1 us. In a copy of the function deck
+that saved the common mode in reset and stopped at 8.1 us (not kept), ready
+last rose at 0.31 us (tt), 0.37 us (ss_cold), 0.30 us (ff_hot), 0.41 us
+(ss, 3.0 V, 125 C) and 0.24 us (ff, 3.6 V, -40 C), so slot 0 no longer moves
+with ready. Each code changes half a slot before the edge that samples it, so
+the decks accept slot 0 within 75 ns of its planned time, one clock either
+way, and take every read time from the refresh line; the checks of the AVDD
+current, bias_ok, the held code and the common mode still leave a dead
+circuit without a figure. The same function run now prints 0.0237 %.
+
+Start-up hold from 7.5 us to 4 us
+---------------------------------
+The 150-cycle hold was set when the output common mode started from 3.08 V.
+With the CMFB's compensated sense, the same copy of the function deck read
+the common mode in reset at most 26 mV from its final value after power-up
+(tt, 1.5 us), within 10 mV of it at most 2.5 us after ready rose (ff, 3.6 V,
+-40 C; 1.0 us at ss_cold) and then settling with about 1.1 us, while the
+differential output stayed at 0. The hold is now 80 cycles (4 us), which
+leaves the common mode within 3.0 mV (tt), 1.6 mV (ss_cold), 0.2 mV (ff_hot),
+1.3 mV (ss, 3.0 V, 125 C) and 1.8 mV (ff, 3.6 V, -40 C) of its final value
+when the first refresh opens the switches in the benches, and 1.6 times
+the 2.5 us that the common mode needed to come within 10 mV at the slowest
+crossing. A ready pulse of about 8 ns at power-up resets the hold's
+counter when ready falls again, so the pulse stays absorbed at any hold
+longer than the synchroniser's two cycles.
+
+At tt (``signoff sim signoff/olodac.toml BENCH --corner tt``, extracted
+dac_core) the rows that would show an error stored by the first reset read
+as before: function 0.0214 % (0.0214 % with the 7.5 us hold), glitch
+0.301 pV s (0.30), power 2.970 mW (2.970), model agreement 0.0133 LSB
+(0.0149), and settle, which now also keeps xtrtol at 7, 74.20 ns and
+51.20 ns (74.3 and 50.9) with a refresh_jump of 0.0113 LSB (0.0167). The
+brownout deck with xtrtol at 7 read 4.2358 us against 4.2368 us without it. The output common mode read
+1.6502 to 1.6506 V (1.6497 to 1.6498 V), half a millivolt of common-mode
+charge left by the shorter hold. The start-up time after a 1 us ramp fell
+from 7.835 us to 4.334 us and the brown-out recovery from 7.736 us to
+4.237 us.
+
 Time step at power-up in the ripple testbench
 ---------------------------------------------
 With the 1 MHz ripple source moved from each circuit's AVDD into one source

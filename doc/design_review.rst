@@ -61,7 +61,7 @@ A row marked open names the work that will cover it.
      - medium
      - bias_ok from the bias cell, shifted to DVDD as ready. The sequencer
        holds the switches closed until rst_n and ready are both high, and
-       then for a 7.5 us start-up hold while the output common mode
+       then for a 4 us start-up hold while the output common mode
        recovers from power-up.
      - ``startup.time_us``, whole circuit with rst_n released before the
        ramp, at ramps of 1 us and 100 us.
@@ -232,9 +232,13 @@ A row marked open names the work that will cover it.
        code read within 0.04 % of its ideal value: ready rose after the
        release of rst_n and slot 0 came one clock late.
      - medium
-     - Open. The next work makes every deck's timing independent of when
-       ready rises and adds slow-hot and fast-cold crossings.
-     - Open: the benches at the new crossings in ``doc/crossings.rst``.
+     - The decks that run the logic release rst_n at 1 us, after ready has
+       risen at every corner and crossing (at most 0.41 us), accept slot 0
+       one clock either way of its planned time and read from the refresh
+       line (design note "Benches blind to a late ready").
+     - The same function run now prints 0.0237 %; ``make crossings`` with
+       the slow-hot (ss_hot_3v0) and fast-cold (ff_cold_3v6) crossings in
+       ``doc/crossings.rst``.
    * - R22
      - With 20 mismatch samples at tt the output common mode spread from
        1.610 to 1.686 V (sigma 17.4 mV), three sigma 52 mV against the
@@ -312,8 +316,12 @@ A row marked open names the work that will cover it.
        summing-node switch reaches 682 to 987 Ohm against its 1 kOhm
        comment.
      - low
-     - Open: no row fails; both go into the record of the crossings.
-     - Open: the slow-hot and fast-cold crossings in ``doc/crossings.rst``.
+     - No row fails. Recorded, not changed: ``sweeps/margins.toml`` reads
+       the OTA's gain at +/-1 V output and the whole T-switch's ON
+       resistance at both crossings; the slow-hot switch reads 1136 Ohm,
+       above its 1 kOhm comment.
+     - ``signoff sim sweeps/margins.toml margins`` in ``doc/crossings.rst``
+       (OTA gain and reset switch).
    * - M1
      - With ``hold`` high, one hold gate's charge gives a pin step of
        -2.2 mV and +4.3 mV at codes 0 and 1023 (3.3 LSB differential), and

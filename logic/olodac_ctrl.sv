@@ -27,10 +27,11 @@ module olodac_ctrl (
 
     localparam logic [20:0] RESET_PATTERN = decode(RESET_CODE);
 
-    // Clock cycles of the start-up hold, 7.5 us at 20 MHz. The output common
-    // mode recovers from power-up with a time constant of about 1.2 us, and a
-    // reset that ends before it has recovered stores a wrong charge on Cf.
-    localparam logic [7:0] WAKE_CYCLES = 8'd150;
+    // Clock cycles of the start-up hold, 4 us at 20 MHz. After power-up the
+    // output common mode in reset comes within 10 mV of its final value at
+    // most 2.5 us after ready rises, and within 3 mV by the end of the hold.
+    // A reset that ends far from it stores a wrong charge on Cf.
+    localparam logic [7:0] WAKE_CYCLES = 8'd80;
 
     logic [1:0] reset_sync;
     logic [1:0] ready_sync;

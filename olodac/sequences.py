@@ -1,8 +1,8 @@
 """Code sequences of the logic testbenches."""
 
 SLOT_NS = 200.0
-RELEASE_NS = 500.0
-FIRST_SLOT_NS = 8115.6
+RELEASE_NS = 1000.0
+FIRST_SLOT_NS = 5115.6
 REFRESH_SLOTS = 512
 
 

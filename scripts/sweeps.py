@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Crossings: every corner of sweeps/crossings.toml, the shortest bench of each block
-CROSSINGS = ["ss_cold_3v6", "ff_hot_3v0", "ss_cold_bcs", "ff_hot_wcs"]
+CROSSINGS = ["ss_cold_3v6", "ff_hot_3v0", "ss_cold_bcs", "ff_hot_wcs", "ss_hot_3v0", "ff_cold_3v6"]
 CROSSING_RUNS = [
     ("sweeps/crossings.toml", ["stability", "startup", "function", "brownout"]),
     ("sweeps/crossings_core.toml", ["weights"]),

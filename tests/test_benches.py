@@ -10,7 +10,7 @@ from olodac.benches import LSB, SLOT, Record, carry, glitch, load, settle
 from olodac.measure import WaveformError
 from olodac.sequences import SEQUENCES, changes_for, start_slot
 
-SLOT0 = 8115.6e-9
+SLOT0 = 5115.6e-9
 STEP = 1e-9
 
 
@@ -223,8 +223,12 @@ def test_settle_logs_the_common_mode_recovery():
     record = settle_record(kicks=(18e-3, -4e-3), tau_common=1.2e-6)
     settle(record)
     lines = [line for line in record.lines if "common mode" in line]
-    assert lines[0].startswith("settle: code 1023 common mode kicked +18.00 mV")
-    assert lines[1].startswith("settle: code 0 common mode kicked -4.00 mV")
+    # The kick is read at the first sample after the slot starts, up to a step into the decay
+    assert lines[0].startswith("settle: code 1023 common mode kicked +")
+    assert lines[1].startswith("settle: code 0 common mode kicked -")
+    kicks = [float(line.split("kicked ")[1].split(" mV")[0]) for line in lines]
+    assert kicks[0] == pytest.approx(18.0, abs=0.02)
+    assert kicks[1] == pytest.approx(-4.0, abs=0.02)
     times = [float(line.split("within 1 mV ")[1].split(" ns")[0]) for line in lines]
     assert times[0] == pytest.approx(1.2e3 * math.log(18), abs=5)
     assert times[1] == pytest.approx(1.2e3 * math.log(4), abs=5)

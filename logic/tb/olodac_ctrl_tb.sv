@@ -8,7 +8,7 @@ module olodac_ctrl_tb;
     localparam int  SLOT_CYCLES = 4;
     localparam int  REFRESH_SLOTS = 512;
     localparam int  SYNC_EDGES = 2;
-    localparam int  WAKE_CYCLES = 150;
+    localparam int  WAKE_CYCLES = 80;
     localparam int  REPORTED = 10;
 
     logic        clk = 1'b0;
