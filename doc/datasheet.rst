@@ -153,7 +153,7 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Drive lines take the code
      - start of slot n + 1, 200 ns after sampling
    * - Full-scale step within 0.5 LSB
-     - 54.5 to 106.3 ns into slot n + 1 over the corners
+     - 53.3 to 102.2 ns into slot n + 1 over the corners
    * - Refresh slot
      - every 512th slot, 102.4 us apart
    * - Reset switches open in a refresh slot
@@ -161,7 +161,7 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Code applied again
      - start of the next slot
    * - Output back within 0.5 LSB of its value before the refresh
-     - 38.4 to 72.3 ns after the code is applied again (``settle.refresh_ns``)
+     - 37.0 to 67.7 ns after the code is applied again (``settle.refresh_ns``)
 
 The settling times in this table come from the CI run of the results table
 below, on the extracted array with the buffer's schematics.
@@ -169,9 +169,9 @@ below, on the extracted array with the buffer's schematics.
 The refresh blanks the output. From the start of the refresh slot the output
 leaves the held value, sits near 0 V differential while Cf is reset, and is
 back within 0.5 LSB of the held value ``settle.blank_ns`` after the slot's
-start, 250.9 ns at tt and 272.3 ns at ss_cold with code 1023 held
+start, 251.2 ns at tt and 267.7 ns at ss_cold with code 1023 held
 (``signoff sim signoff/olodac.toml settle``, extracted array). The blank's
-error area is about the held differential voltage times 205 ns, -205 nV s at
+error area is about the held differential voltage times 205 ns, -203 nV s at
 code 1023 and tt, and near zero at mid-scale. It repeats every 102.4 us,
 that is at 9.77 kHz. A buck converter's error loop sees it as a pulse on its
 setpoint, and a loop with a crossover frequency f_c turns a pulse of area A
@@ -202,7 +202,7 @@ The figures come from one ``.ci/run`` on a clean clone on 24 December 2026,
 of the circuits as they stand, which ran ``signoff run signoff/olodac.toml``
 (SIGNOFF PASS) and ``signoff run signoff/dac_core.toml`` (SIGNOFF PASS), with
 ``signoff/pending`` empty; ``signoff run --release`` on the same commit ended
-in SIGNOFF PASS on both. In every
+in SIGNOFF PASS on both (olodac: lock 2 of 2, spec 28 of 28, faults 3 of 3; dac_core: lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1). In every
 transistor row dac_core is its extracted netlist (capacitance only, from the
 drawn layout) and the OTA, CMFB, bias cell and reset switch are schematics
 with estimated wiring loads. Rows with mismatch give the range over 8 fixed
@@ -237,21 +237,21 @@ samples. The source column says where each figure comes from.
      - none
      - model, 1000 draws
    * - Full-scale step settled within 0.5 LSB (settle_step)
-     - 74.3 ns
-     - 106.3 ns
-     - 54.5 ns
+     - 74.2 ns
+     - 102.2 ns
+     - 53.3 ns
      - at most 200 ns
      - transistors
    * - Return from a refresh (settle_refresh)
-     - 50.9 ns
-     - 72.3 ns
-     - 38.4 ns
+     - 51.2 ns
+     - 67.7 ns
+     - 37.0 ns
      - at most 200 ns
      - transistors
    * - Stored error of a refresh (refresh_jump)
-     - 0.017 LSB
-     - 0.004 LSB
-     - 0.024 LSB
+     - 0.011 LSB
+     - 0.002 LSB
+     - 0.009 LSB
      - at most 0.1 LSB
      - transistors
    * - Droop over 102.4 us at 125 C (droop)
@@ -285,9 +285,9 @@ samples. The source column says where each figure comes from.
      - at most 200 uV
      - .noise on transistors plus computed kT/C, an estimate
    * - Model against transistors at 16 codes (model_agreement)
-     - 0.015 LSB
+     - 0.013 LSB
      - 0.007 LSB
-     - 0.028 LSB
+     - 0.027 LSB
      - at most 0.25 LSB
      - transistors and model
    * - Worst settled error (function)
@@ -297,8 +297,8 @@ samples. The source column says where each figure comes from.
      - at most 2 % of full scale
      - transistors with the logic
    * - Output common mode (output_cm)
-     - 1.650 V
-     - 1.650 V
+     - 1.650 to 1.651 V
+     - 1.651 to 1.652 V
      - 1.650 V
      - 1.60 to 1.70 V
      - transistors
@@ -321,15 +321,15 @@ samples. The source column says where each figure comes from.
      - at least 45 deg
      - transistors
    * - Start-up after a 1 us / 100 us AVDD ramp (startup)
-     - 7.83 / 0 us
-     - 7.94 / 4.04 us
-     - 7.73 / 0 us
+     - 4.34 / 0 us
+     - 4.44 / 0.54 us
+     - 4.23 / 0 us
      - at most 20 us
      - transistors with the logic
    * - Return from a brown-out to 1.5 V (brownout_recovery)
-     - 7.74 us
-     - 7.94 us
-     - 7.58 us
+     - 4.24 us
+     - 4.44 us
+     - 4.08 us
      - at most 20 us
      - transistors with the logic
    * - Rises of ready in a brown-out (brownout_ready)
@@ -357,7 +357,7 @@ samples. The source column says where each figure comes from.
      - at most 10 pV s
      - extracted dac_core alone
    * - Spread of the 42 drive arrivals (drive_skew, project row)
-     - 15.65 ps
+     - 15.95 ps
      -
      -
      - at most 30 ps
@@ -369,7 +369,7 @@ samples. The source column says where each figure comes from.
      - 0
      - RTL in Icarus
    * - Setup and hold slack, slow and fast Liberty, 5 % derate
-     - 7.61 ns, 0.131 ns
+     - 7.96 ns, 0.134 ns
      -
      -
      - at least 0

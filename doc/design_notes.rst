@@ -140,9 +140,18 @@ as before: function 0.0214 % (0.0214 % with the 7.5 us hold), glitch
 0.301 pV s (0.30), power 2.970 mW (2.970), model agreement 0.0133 LSB
 (0.0149), and settle, which now also keeps xtrtol at 7, 74.20 ns and
 51.20 ns (74.3 and 50.9) with a refresh_jump of 0.0113 LSB (0.0167). The
-brownout deck with xtrtol at 7 read 4.2358 us against 4.2368 us without it. The output common mode read
-1.6502 to 1.6506 V (1.6497 to 1.6498 V), half a millivolt of common-mode
-charge left by the shorter hold. The start-up time after a 1 us ramp fell
+brownout deck with xtrtol at 7 read 4.2358 us against 4.2368 us without it.
+In the clean-clone CI run of the same circuits settle read 102.2 ns and
+67.7 ns at ss_cold (106.3 and 72.3 ns with the 7.5 us hold and trtol 1) and
+53.3 and 37.0 ns at ff_hot (54.5 and 38.4 ns), and refresh_jump fell to
+0.0113, 0.0021 and 0.0086 LSB (0.0167, 0.0039 and 0.0241). A copy of the
+settle deck without xtrtol (``signoff sim`` at ss_cold, not kept, run while
+the release run held the cores) read 102.75 ns, 67.98 ns and 0.0041 LSB, so
+the shorter settling comes with the new hold and release, and xtrtol moves
+these figures by at most 0.6 ns and 0.002 LSB. The output common mode read
+1.6502 to 1.6506 V (1.6497 to 1.6498 V), half a millivolt higher; the
+common mode in reset was still 3 mV from its final value when the first
+refresh opened the switches. The start-up time after a 1 us ramp fell
 from 7.835 us to 4.334 us and the brown-out recovery from 7.736 us to
 4.237 us.
 
