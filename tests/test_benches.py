@@ -119,7 +119,8 @@ def settle_record(tau_up=15e-9, tau_down=15e-9, refresh_offset=0.0, tau_refresh=
     common = np.full_like(t, 1.65)
     for slot, kick in zip((512, 1024), kicks):
         age = t - (SLOT0 + slot * SLOT)
-        common += np.where(age > 0, kick * np.exp(-np.clip(age, 0.0, None) / tau_common), 0.0)
+        # The kick starts at the sample nearest the slot start, whichever way rounding put it
+        common += np.where(age > -0.5 * STEP, kick * np.exp(-np.clip(age, 0.0, None) / tau_common), 0.0)
     return Record(time=t, differential=v, slot0=SLOT0, common=common)
 
 
@@ -223,12 +224,8 @@ def test_settle_logs_the_common_mode_recovery():
     record = settle_record(kicks=(18e-3, -4e-3), tau_common=1.2e-6)
     settle(record)
     lines = [line for line in record.lines if "common mode" in line]
-    # The kick is read at the first sample after the slot starts, up to a step into the decay
-    assert lines[0].startswith("settle: code 1023 common mode kicked +")
-    assert lines[1].startswith("settle: code 0 common mode kicked -")
-    kicks = [float(line.split("kicked ")[1].split(" mV")[0]) for line in lines]
-    assert kicks[0] == pytest.approx(18.0, abs=0.02)
-    assert kicks[1] == pytest.approx(-4.0, abs=0.02)
+    assert lines[0].startswith("settle: code 1023 common mode kicked +18.00 mV")
+    assert lines[1].startswith("settle: code 0 common mode kicked -4.00 mV")
     times = [float(line.split("within 1 mV ")[1].split(" ns")[0]) for line in lines]
     assert times[0] == pytest.approx(1.2e3 * math.log(18), abs=5)
     assert times[1] == pytest.approx(1.2e3 * math.log(4), abs=5)
