@@ -21,16 +21,22 @@ vcode7 code7 0 pulse(0 {dvdd} 30304.5n 1n 1n 25599n 51200n)
 vcode8 code8 0 pulse(0 {dvdd} 55904.5n 1n 1n 51199n 102400n)
 vcode9 code9 0 pulse({dvdd} 0 107104.5n 1n 1n 102399n 204800n)
 
+* Mode pins at their defaults
+vhold hold 0 0
+vslew0 slew0 0 0
+vslew1 slew1 0 0
+vslew2 slew2 0 0
+
 * Logic inputs
-ainputs [ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ready rst_n clk ]
-+ [ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_ready
-+ d_rst_n d_clk ] input_bridge
+ainputs [ slew2 slew1 slew0 hold code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ready rst_n clk ]
++ [ d_slew2 d_slew1 d_slew0 d_hold d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2
++ d_code1 d_code0 d_ready d_rst_n d_clk ] input_bridge
 .model input_bridge adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=10p fall_delay=10p
 
 * Logic
-alogic [ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_ready
-+ d_rst_n d_clk ]
-+ [ d_refresh d_fb_reset d_drive_n20 d_drive_n19 d_drive_n18 d_drive_n17 d_drive_n16 d_drive_n15
+alogic [ d_slew2 d_slew1 d_slew0 d_hold d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
++ d_code2 d_code1 d_code0 d_ready d_rst_n d_clk ]
++ [ d_pin_hold d_refresh d_fb_reset d_drive_n20 d_drive_n19 d_drive_n18 d_drive_n17 d_drive_n16 d_drive_n15
 + d_drive_n14 d_drive_n13 d_drive_n12 d_drive_n11 d_drive_n10 d_drive_n9 d_drive_n8 d_drive_n7
 + d_drive_n6 d_drive_n5 d_drive_n4 d_drive_n3 d_drive_n2 d_drive_n1 d_drive_n0 d_drive_p20
 + d_drive_p19 d_drive_p18 d_drive_p17 d_drive_p16 d_drive_p15 d_drive_p14 d_drive_p13
@@ -41,13 +47,13 @@ alogic [ d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 .model olodac_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/olodac_ctrl.vvp"] delay=10p
 
 * Logic outputs at DVDD level
-aoutputs [ d_refresh d_fb_reset d_drive_n20 d_drive_n19 d_drive_n18 d_drive_n17 d_drive_n16
+aoutputs [ d_pin_hold d_refresh d_fb_reset d_drive_n20 d_drive_n19 d_drive_n18 d_drive_n17 d_drive_n16
 + d_drive_n15 d_drive_n14 d_drive_n13 d_drive_n12 d_drive_n11 d_drive_n10 d_drive_n9 d_drive_n8
 + d_drive_n7 d_drive_n6 d_drive_n5 d_drive_n4 d_drive_n3 d_drive_n2 d_drive_n1 d_drive_n0
 + d_drive_p20 d_drive_p19 d_drive_p18 d_drive_p17 d_drive_p16 d_drive_p15 d_drive_p14
 + d_drive_p13 d_drive_p12 d_drive_p11 d_drive_p10 d_drive_p9 d_drive_p8 d_drive_p7 d_drive_p6
 + d_drive_p5 d_drive_p4 d_drive_p3 d_drive_p2 d_drive_p1 d_drive_p0 ]
-+ [ b_refresh b_fb_reset b_drive_n20 b_drive_n19 b_drive_n18 b_drive_n17 b_drive_n16 b_drive_n15
++ [ b_pin_hold b_refresh b_fb_reset b_drive_n20 b_drive_n19 b_drive_n18 b_drive_n17 b_drive_n16 b_drive_n15
 + b_drive_n14 b_drive_n13 b_drive_n12 b_drive_n11 b_drive_n10 b_drive_n9 b_drive_n8 b_drive_n7
 + b_drive_n6 b_drive_n5 b_drive_n4 b_drive_n3 b_drive_n2 b_drive_n1 b_drive_n0 b_drive_p20
 + b_drive_p19 b_drive_p18 b_drive_p17 b_drive_p16 b_drive_p15 b_drive_p14 b_drive_p13
@@ -60,6 +66,7 @@ aoutputs [ d_refresh d_fb_reset d_drive_n20 d_drive_n19 d_drive_n18 d_drive_n17 
 xr in out 0 rppd w=0.5u l=1.75u    ; about 1 kOhm of driver output resistance
 xc out 0 cap_cmim w=5u l=5u        ; about 38 fF, a pre-driver gate and its wire
 .ends
+xpin_hold b_pin_hold pin_hold line_load
 xrefresh b_refresh refresh line_load
 xfb_reset b_fb_reset fb_reset line_load
 xdrive_n20 b_drive_n20 drive_n20 line_load
@@ -109,7 +116,7 @@ xdrive_p0 b_drive_p0 drive_p0 line_load
 set num_threads=1
 
 * Save the logic lines only
-save v(dvdd) v(refresh) v(fb_reset)
+save v(dvdd) v(refresh) v(fb_reset) v(pin_hold)
 let k = 0
 repeat 21
   save v(drive_p$&k) v(drive_n$&k)
@@ -208,10 +215,11 @@ foreach slot 0 1 2 3 4 5 6 7 8 9 10 11 12 62 63 64 65 66 126 127 128 129 130 510
   end
 end
 
-* Compare every line with its expected level
+* Compare every line with its expected level (pin_hold stays low with hold low)
 let drive_mismatches = 0
 let fb_reset_mismatches = 0
 let refresh_mismatches = 0
+let pin_hold_mismatches = 0
 let j = 0
 repeat $&points
   let index = point_time[$&j]
@@ -230,14 +238,16 @@ repeat $&points
   let fb_reset_mismatches = fb_reset_mismatches + abs(level - point_fb[$&j])
   let level = v(refresh)[$&index] gt threshold
   let refresh_mismatches = refresh_mismatches + abs(level - point_refresh[$&j])
+  let pin_hold_mismatches = pin_hold_mismatches + (v(pin_hold)[$&index] gt threshold)
   let j = j + 1
 end
-let checks = points * 44
+let checks = points * 45
 
 echo "checks = $&checks"
 echo "drive_mismatches = $&drive_mismatches"
 echo "fb_reset_mismatches = $&fb_reset_mismatches"
 echo "refresh_mismatches = $&refresh_mismatches"
+echo "pin_hold_mismatches = $&pin_hold_mismatches"
 .endc
 
 .end

@@ -32,7 +32,7 @@ xdut
 + drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
 + drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
 + drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
-+ fb_reset ready bias_ok outp outn vref avdd dvdd 0 olodac
++ fb_reset 0 ready bias_ok outp outn vref avdd dvdd 0 olodac
 
 * Load ready and the outputs
 xcready ready 0 cap_cmim w=5u l=5u

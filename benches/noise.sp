@@ -21,22 +21,24 @@ xcore
 + drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
 + drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
 + drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
-+ sum_p sum_n outn outp vref dvdd 0 dac_core
-xota sum_p sum_n outp outn cmc ib_ota avdd 0 ota
-xcmfb outp outn vref cmc ib_cmfb avdd 0 cmfb
++ sum_p sum_n ota_n ota_p vref dvdd 0 dac_core
+xota sum_p sum_n ota_p ota_n cmc ib_ota avdd 0 ota
+xcmfb ota_p ota_n vref cmc ib_cmfb avdd 0 cmfb
 xbias ib_ota ib_cmfb vcm bias_ok vref avdd 0 bias
-xswitch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd 0 fb_switch
+xswitch fb_reset ready bias_ok sum_p sum_n ota_p ota_n vcm avdd dvdd 0 fb_switch
+xout 0 ota_p ota_n outp outn avdd dvdd 0 out_switch
 
 * Start the flags and the reset shifter where they settle
 .nodeset v(xbias.detect_b)=0 v(xbias.supply_b)=0 v(bias_ok)={vdd} v(xswitch.latch)=0 v(xswitch.latch_b)={vdd}
++ v(xout.latch)=0 v(xout.latch_b)={vdd}
 
 * DC path of the held summing nodes
 * Each source sets one output against the summing node that its T-switch returns
 * to. At 10 kHz 1 GH is 63 TOhm against about 2.4 MOhm of the 6.6 pF summing
 * node, so the inductors neither load the nodes nor add noise in the band.
-vhold_p outn hold_p dc 0
+vhold_p ota_n hold_p dc 0
 lhold_p hold_p sum_p 1G
-vhold_n outp hold_n dc 0
+vhold_n ota_p hold_n dc 0
 lhold_n hold_n sum_n 1G
 
 * loads

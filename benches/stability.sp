@@ -19,20 +19,26 @@ lvref vref_l vref 2n
 * reset line and drive lines, each set for a configuration by alter
 .include $ROOT/benches/static_drives.inc
 
+* output gates, opened by alter for the configurations with the pins held
+vpin_hold pin_hold_src 0 dc 0
+rpin_hold pin_hold_src pin_hold 1k
+
 * whole circuit, wired as the olodac cell but opened at the OTA inputs and at cmc
 xcore
 + drive_p0 drive_p1 drive_p2 drive_p3 drive_p4 drive_p5 drive_p6 drive_p7 drive_p8 drive_p9 drive_p10
 + drive_p11 drive_p12 drive_p13 drive_p14 drive_p15 drive_p16 drive_p17 drive_p18 drive_p19 drive_p20
 + drive_n0 drive_n1 drive_n2 drive_n3 drive_n4 drive_n5 drive_n6 drive_n7 drive_n8 drive_n9 drive_n10
 + drive_n11 drive_n12 drive_n13 drive_n14 drive_n15 drive_n16 drive_n17 drive_n18 drive_n19 drive_n20
-+ sum_p sum_n outn outp vref dvdd 0 dac_core
-xota gate_p gate_n outp outn cmc_ota ib_ota avdd 0 ota
-xcmfb outp outn vref cmc ib_cmfb avdd 0 cmfb
++ sum_p sum_n ota_n ota_p vref dvdd 0 dac_core
+xota gate_p gate_n ota_p ota_n cmc_ota ib_ota avdd 0 ota
+xcmfb ota_p ota_n vref cmc ib_cmfb avdd 0 cmfb
 xbias ib_ota ib_cmfb vcm bias_ok vref avdd 0 bias
-xswitch fb_reset ready bias_ok sum_p sum_n outp outn vcm avdd dvdd 0 fb_switch
+xswitch fb_reset ready bias_ok sum_p sum_n ota_p ota_n vcm avdd dvdd 0 fb_switch
+xout pin_hold ota_p ota_n outp outn avdd dvdd 0 out_switch
 
 * Start the flags and the reset shifter where they settle
 .nodeset v(xbias.detect_b)=0 v(xbias.supply_b)=0 v(bias_ok)={vdd} v(xswitch.latch)=0 v(xswitch.latch_b)={vdd}
++ v(xout.latch)=0 v(xout.latch_b)={vdd}
 
 * differential loop break
 * Both sides of each break have finite impedance (the summing node and the OTA
@@ -54,9 +60,9 @@ iinject_cm 0 cmc dc 0 ac 0
 * swept (100 Hz) 1 GH is 630 GOhm against about 240 MOhm of the 6.6 pF summing
 * node. At the loop crossings (9 to 62 MHz) it is above 5e16 Ohm against at most
 * 2.7 kOhm, so the inductors add nothing to the loops.
-vhold_p outn hold_p dc 0
+vhold_p ota_n hold_p dc 0
 lhold_p hold_p sum_p 1G
-vhold_n outp hold_n dc 0
+vhold_n ota_p hold_n dc 0
 lhold_n hold_n sum_n 1G
 
 * loads
@@ -77,16 +83,24 @@ let dvdd_level = @vdvdd[dc]
 let vref_level = @vvref[dc]
 
 * List the configurations
-compose case_code values 512 0 1023 512
-compose case_reset values 0 0 0 1
+* The open cases are the same four with the output gates open, as through a held
+* refresh, so the OTA drives its own node and Cf without the 2 pF pin loads.
+compose case_code values 512 0 1023 512 512 0 1023 512
+compose case_reset values 0 0 0 1 0 0 0 1
+compose case_open values 0 0 0 0 1 1 1 1
 let alive = 1
 let case_alive = 1
 let index = 0
 
-foreach case hold512 hold0 hold1023 reset
+foreach case hold512 hold0 hold1023 reset open512 open0 open1023 open_reset
   let code = case_code[index]
   let reset_on = case_reset[index]
+  let gates_open = case_open[index]
   let index = index + 1
+
+  * Set the output gates
+  let level = gates_open * dvdd_level
+  alter vpin_hold dc = $&level
 
   * Set the reset line and the arrays
   * While fb_reset is high both arrays carry the reset pattern, that of code 512.
@@ -127,8 +141,8 @@ foreach case hold512 hold0 hold1023 reset
   let i_avdd = -i(vavdd)
   let avdd_v = v(avdd)
   let bias_ok_v = v(bias_ok)
-  let common = 0.5 * (v(outp) + v(outn))
-  let held = v(outp) - v(outn)
+  let common = 0.5 * (v(ota_p) + v(ota_n))
+  let held = v(ota_p) - v(ota_n)
   let summing = 0.5 * (v(sum_p) + v(sum_n))
   let summing_offset = v(sum_p) - v(sum_n)
   let i_ma = 1e3 * i_avdd

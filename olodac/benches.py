@@ -2,7 +2,7 @@
 
 Run as a post script in the run folder of a deck:
 
-    python3 -m olodac.benches carry|settle|glitch [folder]
+    python3 -m olodac.benches carry|settle|glitch|hold|ramp [folder]
 
 The folder defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
 """
@@ -241,7 +241,159 @@ def glitch(record: Record) -> dict[str, float]:
     return {"area_pvs": largest * 1e12, **figures}
 
 
-MEASUREMENTS = {"carry": carry, "settle": settle, "glitch": glitch}
+# Circuits of the decks that run several side by side, in the order of their wrdata columns
+CIRCUITS = {"hold": ["0", "512", "1023"], "ramp": ["held", "free"]}
+
+# Slot of the refresh that the hold and ramp decks measure
+MEASURED_REFRESH = REFRESH_SLOTS
+
+# Ramp deck: slot that samples 1023, last slot read, and the largest departure
+# of a settled slot from a whole code for its code to be counted
+RAMP_SAMPLE_SLOT = 509
+RAMP_LAST_SLOT = 769
+RAMP_DEPARTURE = 0.45
+
+
+@dataclass
+class Circuits:
+    """Pins of several circuits, with the refresh and pin_hold lines of the first."""
+
+    records: dict[str, Record]
+    pin_hold: np.ndarray
+    slot0: float
+    lines: list[str] = field(default_factory=list)
+
+
+def load_circuits(path: str | Path, names: list[str]) -> Circuits:
+    """Read outp and outn of each circuit, then refresh and pin_hold, from a deck's wrdata file."""
+    data = read_wrdata(path)
+    if len(data.names) != 2 * len(names) + 2:
+        raise WaveformError(f"{path}: expected outp and outn of {len(names)} circuits, refresh and pin_hold, "
+                            f"found {data.names}")
+    refresh = data.column(2 * len(names))
+    pin_hold = data.column(2 * len(names) + 1)
+    swing = float(np.max(refresh))
+    if swing < 0.5:
+        raise WaveformError(f"{path}: refresh never rises above {swing:.3g} V")
+    slot0 = first_rise(data.time, refresh, 0.5 * swing) - REFRESH_DELAY
+    records = {}
+    for index, name in enumerate(names):
+        outp, outn = data.column(2 * index), data.column(2 * index + 1)
+        records[name] = Record(time=data.time, differential=outp - outn, slot0=slot0, common=0.5 * (outp + outn))
+    return Circuits(records=records, pin_hold=pin_hold, slot0=slot0)
+
+
+def gate_window(circuits: Circuits, slot: int) -> tuple[float, float]:
+    """Times at which pin_hold rises and falls around the refresh at a slot.
+
+    The rise is looked for from one slot before the refresh slot to its end,
+    and the fall after the rise.
+    """
+    time = next(iter(circuits.records.values())).time
+    start = circuits.slot0 + (slot - 1) * SLOT
+    level = 0.5 * float(np.max(circuits.pin_hold))
+    t, v = window(time, circuits.pin_hold, start, start + 2 * SLOT)
+    if level < 0.3 or v[0] >= level:
+        raise WaveformError(f"pin_hold is not low before the refresh at slot {slot}, so the pins are not held")
+    try:
+        opened = first_rise(t, v, level)
+    except WaveformError as error:
+        raise WaveformError(f"pin_hold does not rise in the refresh at slot {slot}: {error}") from error
+    t, v = window(time, circuits.pin_hold, opened, time[-1])
+    below = np.nonzero(v < level)[0]
+    if below.size == 0:
+        raise WaveformError(f"pin_hold does not fall after the refresh at slot {slot}")
+    k = below[0]
+    closed = float(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+    return opened, closed
+
+
+def hold(circuits: Circuits) -> dict[str, float]:
+    """Worst differential and common-mode pin step across a held refresh.
+
+    Each step is counted from the pins' value 10 ns before the refresh slot,
+    over the window from the start of that slot until 100 ns after the gates
+    close.
+    """
+    slot = MEASURED_REFRESH
+    opened, closed = gate_window(circuits, slot)
+    start = circuits.slot0 + slot * SLOT
+    stop = closed + 100e-9
+    circuits.lines.append(f"hold: gates open {(opened - start) * 1e9:+.1f} ns from the start of slot {slot}, "
+                          f"close {(closed - start - SLOT) * 1e9:.1f} ns into the slot after it")
+    steps, commons = [], []
+    for name, record in circuits.records.items():
+        before = record.at(start - READ_MARGIN)
+        common_before = value_at(record.time, record.common, start - READ_MARGIN)
+        t, v = window(record.time, record.differential, start, stop)
+        _, c = window(record.time, record.common, start, stop)
+        step = v - before
+        common = c - common_before
+        held = record.at(closed - 2e-9) - before
+        after = record.at(stop) - before
+        circuits.lines.append(f"hold: code {name} held {held / LSB:+.3f} LSB before the gates close, "
+                              f"{after / LSB:+.3f} LSB 100 ns after, worst {np.max(np.abs(step)) / LSB:.3f} LSB, "
+                              f"common mode worst {np.max(np.abs(common)) * 1e3:.3f} mV")
+        steps.append(float(np.max(np.abs(step))) / LSB)
+        commons.append(float(np.max(np.abs(common))) * 1e3)
+    largest, where = worst(steps)
+    circuits.lines.append(f"hold: worst pin step at code {list(circuits.records)[where]}")
+    common, where = worst(commons)
+    circuits.lines.append(f"hold: worst common-mode step at code {list(circuits.records)[where]}")
+    return {"pin_step_lsb": largest, "cm_step_mv": common}
+
+
+def ramp_slots(record: Record, held: bool) -> tuple[list[int], np.ndarray]:
+    """Slots read on the ramp and their settled outputs at the end of each slot.
+
+    With the pins free the refresh slot shows the reset output, not a code, so
+    it is left out of the steps; with the pins held it is read like any other.
+    """
+    slots = [k for k in range(RAMP_SAMPLE_SLOT - 1, RAMP_LAST_SLOT + 1)
+             if held or k % REFRESH_SLOTS != 0]
+    return slots, np.array([record.at(record.slot(k + 1) - READ_MARGIN) for k in slots])
+
+
+def ramp(circuits: Circuits) -> dict[str, float]:
+    """Largest settled step between slots, in whole LSB, and the time to reach the target.
+
+    The LSB is the circuit's own, from code 0 before the ramp to code 1023
+    after it. Each settled slot is counted as the nearest whole code, which
+    needs it within 0.45 LSB of one. The time runs from the start of the first
+    slot that leaves code 0 to the end of the first that reaches 1023.
+    """
+    steps, times = [], []
+    for name, record in circuits.records.items():
+        slots, values = ramp_slots(record, held=(name == "held"))
+        lsb = (values[-1] - values[0]) / 1023
+        if not 0.5 * LSB < lsb < 2 * LSB:
+            raise WaveformError(f"{name} circuit: LSB of {lsb * 1e3:.4g} mV, the ramp does not run from 0 to 1023")
+        levels = (values - values[0]) / lsb
+        codes = np.round(levels).astype(int)
+        departure = float(np.max(np.abs(levels - codes)))
+        if departure > RAMP_DEPARTURE:
+            k = int(np.argmax(np.abs(levels - codes)))
+            raise WaveformError(f"{name} circuit: slot {slots[k]} settles {levels[k]:.3f} LSB up the ramp, "
+                                f"too far from a whole code to count it")
+        moved = np.nonzero(codes != 0)[0]
+        arrived = np.nonzero(codes == 1023)[0]
+        if moved.size == 0 or arrived.size == 0 or np.any(codes[arrived[0]:] != 1023):
+            raise WaveformError(f"{name} circuit: the ramp does not settle on code 1023")
+        first, last = slots[moved[0]], slots[arrived[0]]
+        largest = int(np.max(np.abs(np.diff(codes))))
+        raw = float(np.max(np.abs(np.diff(levels))))
+        pauses = [slots[k + 1] for k in range(moved[0], arrived[0]) if codes[k + 1] == codes[k]]
+        elapsed = (last - first + 1) * SLOT
+        circuits.lines.append(f"ramp: {name} circuit, LSB {lsb * 1e3:.5f} mV, steps from slot {first} to slot {last}, "
+                              f"{elapsed * 1e6:.2f} us, largest step {largest} LSB ({raw:.3f} LSB settled), "
+                              f"worst departure from a code {departure:.3f} LSB, "
+                              f"paused at slots {' '.join(str(k) for k in pauses) or 'none'}")
+        steps.append(largest)
+        times.append(elapsed * 1e6)
+    return {"max_step_lsb": max(steps), "time_us": max(times)}
+
+
+MEASUREMENTS = {"carry": carry, "settle": settle, "glitch": glitch, "hold": hold, "ramp": ramp}
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -256,7 +408,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if not path.exists():
             raise WaveformError(f"{path}: no waveform, so the deck found the circuit dead or did not finish")
-        record = load(path)
+        record = load_circuits(path, CIRCUITS[name]) if name in CIRCUITS else load(path)
         figures = MEASUREMENTS[name](record)
     except WaveformError as error:
         print(f"{name}: error: {error}", file=sys.stderr)

@@ -866,6 +866,20 @@ def tone_record(caps: Capacitors, parameters: Parameters, residual: dict[str, np
     return transfer(levels, caps, parameters, charge_p, charge_n, noise)
 
 
+def held_record(record: np.ndarray) -> np.ndarray:
+    """Record with each refresh slot holding the sample before it, as the held pins do.
+
+    The pins keep the previous slot's output through the refresh slot, and the
+    gates close once the slot after it has settled on its code, so one slot a
+    refresh is stale. The record is periodic, so slot 0 holds the last slot.
+    """
+    record = np.atleast_2d(np.asarray(record, dtype=float))
+    refreshed = np.flatnonzero(np.arange(record.shape[1]) % REFRESH_SLOTS == 0)
+    held = record.copy()
+    held[:, refreshed] = record[:, refreshed - 1]
+    return held
+
+
 @dataclass
 class Figures:
     """Per-draw figures of a mismatch run."""
@@ -874,6 +888,7 @@ class Figures:
     dnl: np.ndarray
     sfdr: np.ndarray
     sfdr_held: np.ndarray
+    sfdr_hold: np.ndarray
     beta: float
     tau: float
     residual_slot: dict[str, np.ndarray]
@@ -886,7 +901,8 @@ def run(array: Array, parameters: Parameters, draws: int = 1000, seed: int = 1) 
     INL and DNL come from the settled transfer without noise. SFDR comes from
     the tone record with the reset's kT/C, the buffer's noise and the
     residual of the lines and the buffer at the read time, with the refresh
-    slots (sfdr) and with the code held through them (sfdr_held).
+    slots (sfdr), with the pins held through them (sfdr_hold) and with the
+    code held through them and no reset at all (sfdr_held).
     """
     if draws < 1:
         raise ModelError("at least one draw is needed")
@@ -906,6 +922,7 @@ def run(array: Array, parameters: Parameters, draws: int = 1000, seed: int = 1) 
         dnl=np.max(np.abs(dnl), axis=1),
         sfdr=np.array([sfdr_db(row, cycles) for row in with_refresh]),
         sfdr_held=np.array([sfdr_db(row, cycles) for row in held]),
+        sfdr_hold=np.array([sfdr_db(row, cycles) for row in held_record(with_refresh)]),
         beta=beta,
         tau=tau,
         residual_slot={edge: values[:, 0] for edge, values in lines_only.items()},
@@ -914,7 +931,7 @@ def run(array: Array, parameters: Parameters, draws: int = 1000, seed: int = 1) 
 
 
 def report(figures: Figures, array: Array, draws: int, seed: int) -> list[str]:
-    """Lines to print: comments with '#', then the three judged figures."""
+    """Lines to print: comments with '#', then the judged figures."""
     lines = [
         f"# model: {draws} draws, seed {seed}, array from {array.source}",
         f"# model: feedback factor {figures.beta:.4f}, closed-loop time constant {figures.tau * 1e9:.2f} ns",
@@ -926,13 +943,14 @@ def report(figures: Figures, array: Array, draws: int, seed: int) -> list[str]:
             f"{figures.residual_read[edge].max():.3g} at the read time")
     lines.append(
         f"# model: median over the draws: INL {np.median(figures.inl):.4f} LSB, DNL {np.median(figures.dnl):.4f} LSB, "
-        f"SFDR {np.median(figures.sfdr):.2f} dBc, SFDR with the code held through the refresh "
-        f"{np.median(figures.sfdr_held):.2f} dBc")
+        f"SFDR {np.median(figures.sfdr):.2f} dBc, with the pins held {np.median(figures.sfdr_hold):.2f} dBc, "
+        f"with no refresh {np.median(figures.sfdr_held):.2f} dBc")
     lines.append(
-        f"# model: SFDR with the code held through the refresh, 0.3rd percentile {np.percentile(figures.sfdr_held, 0.3):.2f} dBc")
+        f"# model: SFDR with no refresh, 0.3rd percentile {np.percentile(figures.sfdr_held, 0.3):.2f} dBc")
     lines.append(f"inl_p997_lsb = {np.percentile(figures.inl, 99.7):.6g}")
     lines.append(f"dnl_p997_lsb = {np.percentile(figures.dnl, 99.7):.6g}")
     lines.append(f"sfdr_dbc = {np.percentile(figures.sfdr, 0.3):.6g}")
+    lines.append(f"sfdr_hold_dbc = {np.percentile(figures.sfdr_hold, 0.3):.6g}")
     return lines
 
 

@@ -387,17 +387,44 @@ def test_refresh_slot_costs_sfdr():
     assert model.sfdr_db(refreshed, 81) < model.sfdr_db(held, 81) - 10
 
 
+def test_held_record_repeats_the_slot_before_each_refresh():
+    record = np.arange(1024, dtype=float)[None, :] + 0.5
+    held = model.held_record(record)
+    assert held[0, 512] == 511.5
+    assert held[0, 0] == 1023.5
+    assert held[0, 513] == 513.5
+    assert held[0, 511] == 511.5
+    assert np.count_nonzero(held != record) == 2
+
+
+def test_held_pins_win_back_most_of_the_refresh_sfdr():
+    array = model.ideal_array()
+    parameters = model.ideal_parameters()
+    residual = model.line_residuals(array, parameters, [parameters.read])
+    caps = model.capacitors(array, parameters)
+    cycles = model.tone_cycles()
+    none = model.sfdr_db(model.tone_record(caps, parameters, residual, seed=1, refresh=False)[0], cycles)
+    refreshed = model.tone_record(caps, parameters, residual, seed=1, refresh=True)
+    blank = model.sfdr_db(refreshed[0], cycles)
+    hold = model.sfdr_db(model.held_record(refreshed)[0], cycles)
+    print(f"model: ideal array, SFDR {blank:.2f} dBc with the refresh, {hold:.2f} held, {none:.2f} with none")
+    assert blank < 60
+    assert hold == pytest.approx(72, abs=3)
+    assert none > hold + 5
+
+
 def test_report_takes_the_rare_worst_of_each_figure():
     values = np.linspace(0.0, 1.0, 1001)
     for order in (values, values[::-1]):
         figures = model.Figures(inl=order, dnl=order, sfdr=60 + 20 * order, sfdr_held=60 + 20 * order,
-                                beta=0.5, tau=5e-9, residual_slot={"rise": np.zeros(1), "fall": np.zeros(1)},
+                                sfdr_hold=50 + 20 * order, beta=0.5, tau=5e-9, residual_slot={"rise": np.zeros(1), "fall": np.zeros(1)},
                                 residual_read={"rise": np.zeros(1), "fall": np.zeros(1)})
         lines = dict(line.split(" = ") for line in model.report(figures, model.ideal_array(), 1001, 1)
                      if not line.startswith("#"))
         assert float(lines["inl_p997_lsb"]) == pytest.approx(0.997)
         assert float(lines["dnl_p997_lsb"]) == pytest.approx(0.997)
         assert float(lines["sfdr_dbc"]) == pytest.approx(60.06)
+        assert float(lines["sfdr_hold_dbc"]) == pytest.approx(50.06)
 
 
 def test_cli_fails_on_missing_file(tmp_path, capsys):
@@ -428,4 +455,4 @@ def test_cli_runs_a_few_draws(tmp_path, capsys):
     assert model.main([str(path), str(netlist), "--draws", "20", "--seed", "2"]) == 0
     printed = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in printed if not line.startswith("#")]
-    assert names == ["inl_p997_lsb", "dnl_p997_lsb", "sfdr_dbc"]
+    assert names == ["inl_p997_lsb", "dnl_p997_lsb", "sfdr_dbc", "sfdr_hold_dbc"]
