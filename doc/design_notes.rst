@@ -47,8 +47,8 @@ cut the leakage to 0.38 pA.
 Co-simulation port width
 ------------------------
 ngspice's Icarus shim hangs on a port wider than 32 bits, so the wrapper has
-one 13-bit input and two output ports of 23 and 21 bits. The d_cosim node
-list is still one 44-bit vector.
+one 17-bit input and two output ports of 24 and 21 bits. The d_cosim node
+list is still one 45-bit vector.
 
 Operating point with the logic
 ------------------------------
@@ -645,9 +645,14 @@ edges (switch_close on the rising one, switch_open on the falling one), so its
 output delay of 15 ns is set against both. rst_n and ready are asynchronous.
 Their delay to the registers is bounded at 10 ns and their hold and removal
 checks are dropped, because the logic acts on the release of rst_n and on
-ready only after two synchroniser flops. Both corners are timed with the
-flow's single nominal RC extraction, because the platform has one set of
-extraction rules.
+ready only after two synchroniser flops. The mode pins hold and slew are false
+paths, because they are static and the logic takes them only after its
+synchronisers. check_setup then reports the synchronisers' first flops as
+unconstrained endpoints, so the timing script lists the endpoints that the
+mode pins reach and the reader accepts that warning for those pins alone.
+pin_hold drives a level shifter and gets the 10 ns budget of refresh. Both
+corners are timed with the flow's single nominal RC extraction, because the
+platform has one set of extraction rules.
 
 Skew of the drive lines
 -----------------------

@@ -29,9 +29,10 @@ set code_ports [get_ports {code[*]}]
 set_input_delay {*}$outside -max 25.0 $code_ports
 set_input_delay {*}$outside -min 0.0 $code_ports
 
-# Drive lines and refresh
+# Drive lines, refresh and pin_hold
 # The logic must deliver within 10 ns of the edge, so the arrays keep 190 ns of their 200 ns slot.
-set line_ports [get_ports {drive_p[*] drive_n[*] refresh}]
+# pin_hold drives a level shifter as refresh does, so it gets the same budget.
+set line_ports [get_ports {drive_p[*] drive_n[*] refresh pin_hold}]
 set_output_delay {*}$outside -max 40.0 $line_ports
 set_output_delay {*}$outside -min 0.0 $line_ports
 
@@ -52,3 +53,10 @@ set async_ports [get_ports {rst_n ready}]
 set_input_delay {*}$outside 0.0 $async_ports
 set_max_delay -ignore_clock_latency 10.0 -from $async_ports
 set_false_path -hold -from $async_ports
+
+# Mode pins
+# hold and slew are static and reach the logic only through its synchroniser flops, so no path
+# from them is timed.
+set mode_ports [get_ports {hold slew[*]}]
+set_input_delay {*}$outside 0.0 $mode_ports
+set_false_path -from $mode_ports

@@ -7,10 +7,13 @@ module olodac_ctrl (
     input  logic        rst_n,
     input  logic        ready,
     input  logic [9:0]  code,
+    input  logic        hold,
+    input  logic [2:0]  slew,
     output logic [20:0] drive_p,
     output logic [20:0] drive_n,
     output logic        fb_reset,
-    output logic        refresh
+    output logic        refresh,
+    output logic        pin_hold
 );
 
     localparam logic [9:0] RESET_CODE = 10'd512;
@@ -44,6 +47,15 @@ module olodac_ctrl (
     logic [9:0] code_held;
     logic       switch_close;
     logic       switch_open;
+    logic [1:0] hold_sync;
+    logic [2:0] slew_meta;
+    logic [2:0] slew_sync;
+    logic [2:0] slew_last;
+    logic [2:0] slew_rate;
+    logic [9:0] applied;
+    logic [9:0] applied_next;
+    logic [9:0] distance;
+    logic [6:0] step;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n)
@@ -89,16 +101,59 @@ module olodac_ctrl (
                 slot <= slot + 9'd1;
         end
 
+    // Synchronise the hold pin
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            hold_sync <= 2'b00;
+        else
+            hold_sync <= {hold_sync[0], hold};
+
+    // Synchronise the slew pins. A change of several bits can be sampled half done at one edge,
+    // so a value is taken only once two successive synchronised samples agree.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            slew_meta <= 3'd0;
+            slew_sync <= 3'd0;
+            slew_last <= 3'd0;
+            slew_rate <= 3'd0;
+        end else begin
+            slew_meta <= slew;
+            slew_sync <= slew_meta;
+            slew_last <= slew_sync;
+            if (slew_sync == slew_last)
+                slew_rate <= slew_sync;
+        end
+
+    // Step the applied code toward the held one
+    // pin_hold is still high at the start of the slot after a held refresh. That slot keeps the
+    // applied code, so that the held pins never take two steps at once.
+    always_comb begin
+        step = 7'd1 << (slew_rate - 3'd1);
+        distance = (code_held > applied) ? code_held - applied : applied - code_held;
+        if (slew_rate == 3'd0)
+            applied_next = code_held;
+        else if (pin_hold)
+            applied_next = applied;
+        else if (distance <= {3'd0, step})
+            applied_next = code_held;
+        else if (code_held > applied)
+            applied_next = applied + {3'd0, step};
+        else
+            applied_next = applied - {3'd0, step};
+    end
+
     // Register the code and the array patterns
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             code_held    <= RESET_CODE;
+            applied      <= RESET_CODE;
             drive_p      <= RESET_PATTERN;
             drive_n      <= RESET_PATTERN;
             refresh      <= 1'b0;
             switch_close <= 1'b1;
         end else if (!run) begin
             code_held    <= RESET_CODE;
+            applied      <= RESET_CODE;
             drive_p      <= RESET_PATTERN;
             drive_n      <= RESET_PATTERN;
             refresh      <= 1'b0;
@@ -111,12 +166,24 @@ module olodac_ctrl (
                 refresh      <= 1'b1;
                 switch_close <= 1'b1;
             end else begin
-                drive_p      <= decode(code_held);
-                drive_n      <= decode(~code_held);
+                applied      <= applied_next;
+                drive_p      <= decode(applied_next);
+                drive_n      <= decode(~applied_next);
                 refresh      <= 1'b0;
                 switch_close <= 1'b0;
             end
         end
+
+    // Raise pin_hold with a refresh while hold is set, and drop it 2 cycles into the next slot
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            pin_hold <= 1'b0;
+        else if (!run)
+            pin_hold <= 1'b0;
+        else if (slot_start && slot == 9'd0)
+            pin_hold <= hold_sync[1];
+        else if (phase == 2'd2 && slot == 9'd2)
+            pin_hold <= 1'b0;
 
     // Open the switches at the falling edge of the fourth cycle
     always_ff @(negedge clk or negedge rst_n)

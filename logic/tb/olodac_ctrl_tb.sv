@@ -10,25 +10,33 @@ module olodac_ctrl_tb;
     localparam int  SYNC_EDGES = 2;
     localparam int  WAKE_CYCLES = 80;
     localparam int  REPORTED = 10;
+    localparam int  RESET_CODE = 512;
+    localparam int  SLOT_LIMIT = 100000;
 
     logic        clk = 1'b0;
     logic        rst_n;
     logic        ready = 1'b0;
     logic [9:0]  code = 10'd512;
+    logic        hold = 1'b0;
+    logic [2:0]  slew = 3'd0;
     logic [20:0] drive_p;
     logic [20:0] drive_n;
     logic        fb_reset;
     logic        refresh;
+    logic        pin_hold;
 
     olodac_ctrl dut (
         .clk      (clk),
         .rst_n    (rst_n),
         .ready    (ready),
         .code     (code),
+        .hold     (hold),
+        .slew     (slew),
         .drive_p  (drive_p),
         .drive_n  (drive_n),
         .fb_reset (fb_reset),
-        .refresh  (refresh)
+        .refresh  (refresh),
+        .pin_hold (pin_hold)
     );
 
     int  seed = 1;
@@ -44,6 +52,14 @@ module olodac_ctrl_tb;
     logic [20:0] expect_n;
     logic        expect_fb_reset;
     logic        expect_refresh;
+    logic        expect_pin_hold;
+    int          applied = RESET_CODE;
+    int          edges = 0;
+
+    // Mode pins as sampled at the latest rising edges, index 0 the newest
+    logic        hold_seen[3];
+    logic [2:0]  slew_seen[5];
+    logic [2:0]  slew_in_force;
 
     // Results
     int checks = 0;
@@ -52,6 +68,8 @@ module olodac_ctrl_tb;
     int slots_run = 0;
     int refresh_slots = 0;
     int longest_run = 0;
+    int held_refreshes = 0;
+    int partial_steps = 0;
 
     // Array pattern of one side
     function automatic logic [20:0] pattern(input logic [9:0] value);
@@ -83,6 +101,54 @@ module olodac_ctrl_tb;
         expect_fb_reset = 1'b1;
     endtask
 
+    task automatic clear_modes();
+        foreach (hold_seen[k])
+            hold_seen[k] = 1'b0;
+        foreach (slew_seen[k])
+            slew_seen[k] = 3'd0;
+        slew_in_force = 3'd0;
+    endtask
+
+    // Record the mode pins at a rising edge. The synchroniser flops hold zeros
+    // while rst_n is low. hold acts two edges after it is sampled. A slew value
+    // acts three edges after it is sampled, and only if the sample before it
+    // was the same, so a value seen at one edge alone never acts.
+    task automatic record_modes();
+        for (int k = 2; k > 0; k--)
+            hold_seen[k] = hold_seen[k - 1];
+        for (int k = 4; k > 0; k--)
+            slew_seen[k] = slew_seen[k - 1];
+        hold_seen[0] = rst_n ? hold : 1'b0;
+        slew_seen[0] = rst_n ? slew : 3'd0;
+        if (slew_seen[3] == slew_seen[4])
+            slew_in_force = slew_seen[3];
+    endtask
+
+    // Move the applied code toward the code taken at the last slot start, by
+    // at most 2^(slew - 1), or onto it at once with slew 0. The slot after a
+    // held refresh keeps the applied code unless slew is 0.
+    task automatic model_ramp(input bit after_held_refresh);
+        int step;
+        int distance;
+
+        if (slew_in_force == 3'd0) begin
+            applied = code_taken;
+            return;
+        end
+        if (after_held_refresh)
+            return;
+        step = 1 << (slew_in_force - 1);
+        distance = int'(code_taken) - applied;
+        if (distance > step)
+            applied = applied + step;
+        else if (distance < -step)
+            applied = applied - step;
+        else
+            applied = code_taken;
+        if (distance > step || distance < -step)
+            partial_steps = partial_steps + 1;
+    endtask
+
     // Model a rising edge. The logic sees rst_n and ready through its
     // synchronisers, holds the reset for WAKE_CYCLES once it sees both high,
     // and starts slot 0 at the rising edge after the hold.
@@ -91,6 +157,8 @@ module olodac_ctrl_tb;
         bit enabled;
 
         start = enabled_edges > WAKE_CYCLES;
+        edges = edges + 1;
+        record_modes();
 
         if (rst_n)
             released_edges = released_edges + 1;
@@ -101,10 +169,16 @@ module olodac_ctrl_tb;
         if (!start) begin
             cycle = -1;
             expect_reset(1'b0);
+            expect_pin_hold = 1'b0;
+            applied = RESET_CODE;
             return;
         end
 
         cycle = cycle + 1;
+
+        // End the hold of a refresh 2 cycles into the next slot
+        if (position() == 2 && slot() % REFRESH_SLOTS == 1)
+            expect_pin_hold = 1'b0;
         if (position() != 0)
             return;
 
@@ -114,9 +188,13 @@ module olodac_ctrl_tb;
         if (slot() % REFRESH_SLOTS == 0) begin
             refresh_slots = refresh_slots + 1;
             expect_reset(1'b1);
+            expect_pin_hold = hold_seen[2];
+            if (expect_pin_hold)
+                held_refreshes = held_refreshes + 1;
         end else begin
-            expect_p = pattern(code_taken);
-            expect_n = pattern(~code_taken);
+            model_ramp(slot() % REFRESH_SLOTS == 1 && expect_pin_hold);
+            expect_p = pattern(applied);
+            expect_n = pattern(~applied[9:0]);
             expect_refresh = 1'b0;
             expect_fb_reset = 1'b0;
         end
@@ -138,6 +216,9 @@ module olodac_ctrl_tb;
         enabled_edges = 0;
         cycle = -1;
         expect_reset(1'b0);
+        expect_pin_hold = 1'b0;
+        applied = RESET_CODE;
+        clear_modes();
     end
 
     // Compare one output
@@ -156,9 +237,9 @@ module olodac_ctrl_tb;
 
     // Count unknown output bits
     task automatic count_unknowns();
-        logic [43:0] outputs;
-        outputs = {refresh, fb_reset, drive_n, drive_p};
-        for (int k = 0; k < 44; k++)
+        logic [44:0] outputs;
+        outputs = {pin_hold, refresh, fb_reset, drive_n, drive_p};
+        for (int k = 0; k < 45; k++)
             if (outputs[k] === 1'bx || outputs[k] === 1'bz)
                 unknowns = unknowns + 1;
     endtask
@@ -173,6 +254,7 @@ module olodac_ctrl_tb;
         compare("drive_n", drive_n, expect_n);
         compare("fb_reset", {20'd0, fb_reset}, {20'd0, expect_fb_reset});
         compare("refresh", {20'd0, refresh}, {20'd0, expect_refresh});
+        compare("pin_hold", {20'd0, pin_hold}, {20'd0, expect_pin_hold});
     endtask
 
     // Assert rst_n after every process has started at time zero, so that its
@@ -183,7 +265,11 @@ module olodac_ctrl_tb;
     // Run the clock and the model
     initial begin
         expect_reset(1'b0);
+        expect_pin_hold = 1'b0;
+        clear_modes();
         forever begin
+            if (edges > SLOT_LIMIT * SLOT_CYCLES)
+                $fatal(1, "the run passed %0d slots", SLOT_LIMIT);
             #(HALF_NS - 1.0);
             sample();
             #1.0;
@@ -356,6 +442,159 @@ module olodac_ctrl_tb;
             apply(value);
     endtask
 
+    task automatic wait_slots(input int slots);
+        wait_cycles(slots * SLOT_CYCLES);
+    endtask
+
+    // Wait until a given slot and cycle, then into a random moment of its first or second half
+    task automatic wait_moment(input int slot_number, input int cycle_number, input bit second_half);
+        wait_for(slot_number, cycle_number);
+        #((second_half ? 25.0 : 0.0) + draw(19) + draw(1000) / 1000.0);
+    endtask
+
+    // First refresh slot at least 2 slots ahead
+    function automatic int next_refresh();
+        return ((slot() + 2) / REFRESH_SLOTS + 1) * REFRESH_SLOTS;
+    endfunction
+
+    // Hold a code long enough for the ramp of the present slew to reach it
+    task automatic ramp_to(input logic [9:0] value);
+        int step;
+        step = (slew == 3'd0) ? 1024 : 1 << (slew - 1);
+        apply(value);
+        wait_slots(1024 / step + 3);
+    endtask
+
+    task automatic set_slew(input logic [2:0] value);
+        settle_in_cycle();
+        slew = value;
+    endtask
+
+    // Change slew in two parts one rising edge apart, so that the synchronisers
+    // see the part-changed value at exactly one edge
+    task automatic tear_slew(input logic [2:0] value);
+        logic [2:0] first;
+        first = 3'd1 + draw(7);
+        settle_in_cycle();
+        slew = (slew & ~first) | (value & first);
+        settle_in_cycle();
+        slew = value;
+    endtask
+
+    task automatic set_hold(input logic value);
+        settle_in_cycle();
+        hold = value;
+    endtask
+
+    // Set hold in one cycle of the slot before a refresh and clear it in the
+    // refresh slot or the slot after
+    task automatic hold_set_before_refresh(input int cycle_number);
+        int refresh_slot;
+        refresh_slot = next_refresh();
+        wait_moment(refresh_slot - 1, cycle_number, draw(2));
+        hold = 1'b1;
+        wait_moment(refresh_slot + draw(2), draw(SLOT_CYCLES), draw(2));
+        hold = 1'b0;
+    endtask
+
+    // Clear hold in one cycle of the slot before a refresh, after it was set long before
+    task automatic hold_cleared_before_refresh(input int cycle_number);
+        int refresh_slot;
+        refresh_slot = next_refresh();
+        wait_moment(refresh_slot - 2 - draw(8), draw(SLOT_CYCLES), draw(2));
+        hold = 1'b1;
+        wait_moment(refresh_slot - 1, cycle_number, draw(2));
+        hold = 1'b0;
+    endtask
+
+    task automatic mode_test();
+        $display("logic: ramps up and down at every slew setting");
+        for (int rate = 1; rate < 8; rate++) begin
+            set_slew(rate);
+            ramp_to(10'd1023);
+            ramp_to(10'd0);
+            ramp_to(10'd517 + rate);
+            ramp_to(10'd3 * rate);
+        end
+
+        $display("logic: new targets during a ramp");
+        set_slew(3'd3);
+        apply(10'd900);
+        wait_slots(20);
+        apply(10'd100);
+        wait_slots(30);
+        apply(10'd600);
+        wait_slots(5);
+        apply(10'd597);
+        wait_slots(40);
+        for (int rate = 1; rate < 8; rate++) begin
+            set_slew(rate);
+            random_codes(150);
+        end
+
+        $display("logic: slew changed mid-run, in one step and torn");
+        set_slew(3'd1);
+        ramp_to(10'd0);
+        apply(10'd1023);
+        for (int count = 0; count < 60; count++) begin
+            if (count % 3 == 0)
+                set_slew(draw(8));
+            else
+                tear_slew(draw(8));
+            wait_cycles(draw(12));
+            if (count % 10 == 9)
+                apply(draw(1024));
+        end
+        set_slew(3'd0);
+        random_codes(20);
+
+        $display("logic: rst_n and ready dropped mid-ramp");
+        set_slew(3'd1);
+        for (int cycle_number = 0; cycle_number < SLOT_CYCLES; cycle_number++) begin
+            drop("rst_n", ahead(10 + draw(30)), cycle_number, draw(2));
+            ramp_to(10'd1023);
+            drop("ready", ahead(10 + draw(30)), cycle_number, draw(2));
+            ramp_to(10'd0);
+        end
+
+        $display("logic: hold set and cleared around refresh slots");
+        for (int pass = 0; pass < 2; pass++) begin
+            set_slew(pass ? 3'd3 : 3'd0);
+            for (int cycle_number = 0; cycle_number < SLOT_CYCLES; cycle_number++)
+                hold_set_before_refresh(cycle_number);
+            for (int cycle_number = 0; cycle_number < SLOT_CYCLES; cycle_number++)
+                hold_cleared_before_refresh(cycle_number);
+        end
+
+        $display("logic: hold kept set over refresh periods with ramps");
+        set_slew(3'd2);
+        set_hold(1'b1);
+        random_codes(2 * REFRESH_SLOTS + 20);
+        set_slew(3'd0);
+        random_codes(REFRESH_SLOTS);
+
+        $display("logic: rst_n and ready dropped in held refresh slots");
+        set_slew(3'd1);
+        drop("rst_n", ahead(3), draw(SLOT_CYCLES), draw(2));
+        for (int cycle_number = 0; cycle_number < SLOT_CYCLES; cycle_number++)
+            for (int half = 0; half < 2; half++) begin
+                drop("rst_n", 0, cycle_number, half);
+                drop("ready", 0, cycle_number, half);
+            end
+        for (int cycle_number = 0; cycle_number < 2; cycle_number++) begin
+            drop("rst_n", 1, cycle_number, draw(2));
+            drop("ready", 1, cycle_number, draw(2));
+        end
+        drop("rst_n", REFRESH_SLOTS, draw(SLOT_CYCLES), draw(2));
+        drop("ready", REFRESH_SLOTS + 1, draw(2), draw(2));
+
+        $display("logic: hold and slew cleared");
+        set_hold(1'b0);
+        set_slew(3'd0);
+        wait_running(1);
+        random_codes(REFRESH_SLOTS + 20);
+    endtask
+
     task automatic main_test();
         $display("logic: reset release and start-up hold");
         wait_cycles(3);
@@ -413,11 +652,15 @@ module olodac_ctrl_tb;
     task automatic reset_test();
         code = 10'bx;
         ready = 1'bx;
-        $display("logic: rst_n asserted at time zero, ready and code unknown");
+        hold = 1'bx;
+        slew = 3'bx;
+        $display("logic: rst_n asserted at time zero, ready, code, hold and slew unknown");
         wait_cycles(20);
         settle_in_cycle();
         ready = 1'b0;
         code = draw(1024);
+        hold = 1'b1;
+        slew = 3'd2;
         wait_cycles(4);
         $display("logic: release and start-up hold");
         start();
@@ -443,8 +686,10 @@ module olodac_ctrl_tb;
         end
 
         main_test();
+        mode_test();
         $display("logic: %0d output checks, %0d slots, %0d refresh slots, longest run %0d slots",
                  checks, slots_run, refresh_slots, longest_run);
+        $display("logic: %0d held refresh slots, %0d partial ramp steps", held_refreshes, partial_steps);
 
         // Refuse a run that never reached the periodic refresh
         if (longest_run < 3 * REFRESH_SLOTS)

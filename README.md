@@ -69,7 +69,7 @@ The capacitor arrays with their drivers (`dac_core`) are drawn by `layout/dac_co
 
 ## Control logic
 
-`olodac_ctrl` has a self-checking testbench in Icarus (`logic/tb/olodac_ctrl_tb.sv`), which drives directed and random codes, drops rst_n and ready in the middle of slots and in refresh slots, and checks every output on both clock edges against a reference model of the slot timing. A second run of the same testbench is the reset test, which counts every unknown output from the first clock edge on. Run both with:
+`olodac_ctrl` has a self-checking testbench in Icarus (`logic/tb/olodac_ctrl_tb.sv`), which drives directed and random codes, drops rst_n and ready in the middle of slots and in refresh slots, ramps the code at every slew setting, holds refresh slots through the hold pin, and checks every output on both clock edges against a reference model of the slot timing. A second run of the same testbench is the reset test, which counts every unknown output from the first clock edge on. Run both with:
 
     make logic-test
 
