@@ -29,17 +29,17 @@ set code_ports [get_ports {code[*]}]
 set_input_delay {*}$outside -max 25.0 $code_ports
 set_input_delay {*}$outside -min 0.0 $code_ports
 
-# Drive lines, refresh and pin_hold
+# Drive lines and refresh
 # The logic must deliver within 10 ns of the edge, so the arrays keep 190 ns of their 200 ns slot.
-# pin_hold drives a level shifter as refresh does, so it gets the same budget.
-set line_ports [get_ports {drive_p[*] drive_n[*] refresh pin_hold}]
+set line_ports [get_ports {drive_p[*] drive_n[*] refresh}]
 set_output_delay {*}$outside -max 40.0 $line_ports
 set_output_delay {*}$outside -min 0.0 $line_ports
 
-# fb_reset
-# fb_reset is launched from both edges (switch_close on the rising one, switch_open on the
-# falling one), so it is budgeted against both. Each edge then leaves it the same 10 ns.
-set reset_port [get_ports fb_reset]
+# fb_reset and pin_hold
+# Both are launched from both edges (switch_close and hold_window on the rising one, switch_open
+# and hold_early on the falling one), so they are budgeted against both. Each edge then leaves
+# them the same 10 ns.
+set reset_port [get_ports {fb_reset pin_hold}]
 set_output_delay {*}$outside -max 15.0 $reset_port
 set_output_delay {*}$outside -min 0.0 $reset_port
 set_output_delay {*}$outside -clock_fall -add_delay -max 15.0 $reset_port

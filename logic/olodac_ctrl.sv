@@ -48,6 +48,8 @@ module olodac_ctrl (
     logic       switch_close;
     logic       switch_open;
     logic [1:0] hold_sync;
+    logic       hold_early;
+    logic       hold_window;
     logic [2:0] slew_meta;
     logic [2:0] slew_sync;
     logic [2:0] slew_last;
@@ -125,14 +127,14 @@ module olodac_ctrl (
         end
 
     // Step the applied code toward the held one
-    // pin_hold is still high at the start of the slot after a held refresh. That slot keeps the
+    // hold_window is still high at the start of the slot after a held refresh. That slot keeps the
     // applied code, so that the held pins never take two steps at once.
     always_comb begin
         step = 7'd1 << (slew_rate - 3'd1);
         distance = (code_held > applied) ? code_held - applied : applied - code_held;
         if (slew_rate == 3'd0)
             applied_next = code_held;
-        else if (pin_hold)
+        else if (hold_window)
             applied_next = applied;
         else if (distance <= {3'd0, step})
             applied_next = code_held;
@@ -174,16 +176,30 @@ module olodac_ctrl (
             end
         end
 
-    // Raise pin_hold with a refresh while hold is set, and drop it 2 cycles into the next slot
+    // Open the gates half a cycle before a refresh slot
+    // The arrays and the reset switches move the OTA outputs within a few ns of the slot's first
+    // edge, faster than the gates open, so the gates open at the falling edge before it while the
+    // pins still carry the settled code.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            hold_early <= 1'b0;
+        else
+            hold_early <= run && hold_sync[1] && phase == 2'd0 && slot == 9'd0;
+
+    // Keep the gates open through the refresh slot and drop them 2 cycles into the next slot
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            pin_hold <= 1'b0;
+            hold_window <= 1'b0;
         else if (!run)
-            pin_hold <= 1'b0;
+            hold_window <= 1'b0;
         else if (slot_start && slot == 9'd0)
-            pin_hold <= hold_sync[1];
+            hold_window <= hold_early;
         else if (phase == 2'd2 && slot == 9'd2)
-            pin_hold <= 1'b0;
+            hold_window <= 1'b0;
+
+    // The two flops change on opposite clock edges and overlap at the slot start, so the gate
+    // never sees two inputs move at once. run drops pin_hold at once when rst_n or ready falls.
+    assign pin_hold = (hold_early & run) | hold_window;
 
     // Open the switches at the falling edge of the fourth cycle
     always_ff @(negedge clk or negedge rst_n)

@@ -42,6 +42,7 @@ class Record:
     slot0: float
     lines: list[str] = field(default_factory=list)
     common: np.ndarray | None = None
+    pin_hold: np.ndarray | None = None
 
     def slot(self, number: float) -> float:
         return self.slot0 + number * SLOT
@@ -51,16 +52,18 @@ class Record:
 
 
 def load(path: str | Path) -> Record:
-    """Read outp, outn and refresh from a deck's wrdata file."""
+    """Read outp, outn, refresh and, where the deck writes it, pin_hold from a deck's wrdata file."""
     data = read_wrdata(path)
-    if len(data.names) != 3:
-        raise WaveformError(f"{path}: expected v(outp) v(outn) v(refresh), found {data.names}")
+    if len(data.names) not in (3, 4):
+        raise WaveformError(f"{path}: expected v(outp) v(outn) v(refresh) and perhaps v(pin_hold), found {data.names}")
     outp, outn, refresh = (data.column(k) for k in range(3))
+    pin_hold = data.column(3) if len(data.names) == 4 else None
     swing = float(np.max(refresh))
     if swing < 0.5:
         raise WaveformError(f"{path}: refresh never rises above {swing:.3g} V")
     slot0 = first_rise(data.time, refresh, 0.5 * swing) - REFRESH_DELAY
-    return Record(time=data.time, differential=outp - outn, slot0=slot0, common=0.5 * (outp + outn))
+    return Record(time=data.time, differential=outp - outn, slot0=slot0, common=0.5 * (outp + outn),
+                  pin_hold=pin_hold)
 
 
 def read_time(record: Record, sequence: str, index: int) -> float:
@@ -241,66 +244,38 @@ def glitch(record: Record) -> dict[str, float]:
     return {"area_pvs": largest * 1e12, **figures}
 
 
-# Circuits of the decks that run several side by side, in the order of their wrdata columns
-CIRCUITS = {"hold": ["0", "512", "1023"], "ramp": ["held", "free"]}
-
-# Slot of the refresh that the hold and ramp decks measure
+# Slot of the refresh that the hold and ramp decks measure, and the time each
+# gate edge is given before the held pins count as settled
 MEASURED_REFRESH = REFRESH_SLOTS
+GATE_SETTLE = 20e-9
 
 # Ramp deck: slot that samples 1023, last slot read, and the largest departure
 # of a settled slot from a whole code for its code to be counted
-RAMP_SAMPLE_SLOT = 509
-RAMP_LAST_SLOT = 769
+RAMP_SAMPLE_SLOT = 259
+RAMP_LAST_SLOT = 521
 RAMP_DEPARTURE = 0.45
 
 
-@dataclass
-class Circuits:
-    """Pins of several circuits, with the refresh and pin_hold lines of the first."""
-
-    records: dict[str, Record]
-    pin_hold: np.ndarray
-    slot0: float
-    lines: list[str] = field(default_factory=list)
-
-
-def load_circuits(path: str | Path, names: list[str]) -> Circuits:
-    """Read outp and outn of each circuit, then refresh and pin_hold, from a deck's wrdata file."""
-    data = read_wrdata(path)
-    if len(data.names) != 2 * len(names) + 2:
-        raise WaveformError(f"{path}: expected outp and outn of {len(names)} circuits, refresh and pin_hold, "
-                            f"found {data.names}")
-    refresh = data.column(2 * len(names))
-    pin_hold = data.column(2 * len(names) + 1)
-    swing = float(np.max(refresh))
-    if swing < 0.5:
-        raise WaveformError(f"{path}: refresh never rises above {swing:.3g} V")
-    slot0 = first_rise(data.time, refresh, 0.5 * swing) - REFRESH_DELAY
-    records = {}
-    for index, name in enumerate(names):
-        outp, outn = data.column(2 * index), data.column(2 * index + 1)
-        records[name] = Record(time=data.time, differential=outp - outn, slot0=slot0, common=0.5 * (outp + outn))
-    return Circuits(records=records, pin_hold=pin_hold, slot0=slot0)
-
-
-def gate_window(circuits: Circuits, slot: int) -> tuple[float, float]:
+def gate_window(record: Record, slot: int) -> tuple[float, float] | None:
     """Times at which pin_hold rises and falls around the refresh at a slot.
 
     The rise is looked for from one slot before the refresh slot to its end,
-    and the fall after the rise.
+    and the fall after the rise. None means that pin_hold stays low there,
+    so the refresh is not held.
     """
-    time = next(iter(circuits.records.values())).time
-    start = circuits.slot0 + (slot - 1) * SLOT
-    level = 0.5 * float(np.max(circuits.pin_hold))
-    t, v = window(time, circuits.pin_hold, start, start + 2 * SLOT)
-    if level < 0.3 or v[0] >= level:
-        raise WaveformError(f"pin_hold is not low before the refresh at slot {slot}, so the pins are not held")
-    try:
-        opened = first_rise(t, v, level)
-    except WaveformError as error:
-        raise WaveformError(f"pin_hold does not rise in the refresh at slot {slot}: {error}") from error
-    t, v = window(time, circuits.pin_hold, opened, time[-1])
-    below = np.nonzero(v < level)[0]
+    if record.pin_hold is None:
+        raise WaveformError("the record has no pin_hold line")
+    start = record.slot(slot - 1)
+    level = 0.5 * float(np.max(record.pin_hold))
+    t, v = window(record.time, record.pin_hold, start, start + 2 * SLOT)
+    if level < 0.3 or np.max(v) < level:
+        return None
+    if v[0] >= level:
+        raise WaveformError(f"pin_hold is already high a slot before the refresh at slot {slot}")
+    opened = first_rise(t, v, level)
+    # The window starts on the crossing itself, so the fall is looked for after its first point
+    t, v = window(record.time, record.pin_hold, opened, record.time[-1])
+    below = np.nonzero(v[1:] < level)[0] + 1
     if below.size == 0:
         raise WaveformError(f"pin_hold does not fall after the refresh at slot {slot}")
     k = below[0]
@@ -308,39 +283,57 @@ def gate_window(circuits: Circuits, slot: int) -> tuple[float, float]:
     return opened, closed
 
 
-def hold(circuits: Circuits) -> dict[str, float]:
-    """Worst differential and common-mode pin step across a held refresh.
+def hold(record: Record) -> dict[str, float]:
+    """Settled differential and common-mode pin step across a held refresh.
 
-    Each step is counted from the pins' value 10 ns before the refresh slot,
-    over the window from the start of that slot until 100 ns after the gates
-    close.
+    Each step is counted from the pins' value 10 ns before the gates open or
+    before the refresh slot, whichever comes first, over the window from then
+    until 100 ns after the gates close. The 20 ns after each gate edge are
+    left out of the step, because the gate's own edge kicks the pins for about
+    a nanosecond; the peak and the area of each kick are logged. A refresh
+    that pin_hold does not hold gives no figure.
     """
+    if record.common is None:
+        raise WaveformError("the record has no common mode")
     slot = MEASURED_REFRESH
-    opened, closed = gate_window(circuits, slot)
-    start = circuits.slot0 + slot * SLOT
+    gates = gate_window(record, slot)
+    if gates is None:
+        raise WaveformError(f"pin_hold stays low through the refresh at slot {slot}, so the pins are not held")
+    opened, closed = gates
+    start = record.slot(slot)
+    reference = min(start, opened) - READ_MARGIN
     stop = closed + 100e-9
-    circuits.lines.append(f"hold: gates open {(opened - start) * 1e9:+.1f} ns from the start of slot {slot}, "
-                          f"close {(closed - start - SLOT) * 1e9:.1f} ns into the slot after it")
+    before = record.at(reference)
+    common_before = value_at(record.time, record.common, reference)
+    code = round(before / LSB + 511.5)
+    record.lines.append(f"hold: gates open {(opened - start) * 1e9:+.1f} ns from the start of slot {slot}, "
+                        f"close {(closed - start - SLOT) * 1e9:.1f} ns into the slot after it")
+
+    # Settled parts: before the opening, the hold, and after the close
     steps, commons = [], []
-    for name, record in circuits.records.items():
-        before = record.at(start - READ_MARGIN)
-        common_before = value_at(record.time, record.common, start - READ_MARGIN)
-        t, v = window(record.time, record.differential, start, stop)
-        _, c = window(record.time, record.common, start, stop)
-        step = v - before
-        common = c - common_before
-        held = record.at(closed - 2e-9) - before
-        after = record.at(stop) - before
-        circuits.lines.append(f"hold: code {name} held {held / LSB:+.3f} LSB before the gates close, "
-                              f"{after / LSB:+.3f} LSB 100 ns after, worst {np.max(np.abs(step)) / LSB:.3f} LSB, "
-                              f"common mode worst {np.max(np.abs(common)) * 1e3:.3f} mV")
-        steps.append(float(np.max(np.abs(step))) / LSB)
-        commons.append(float(np.max(np.abs(common))) * 1e3)
-    largest, where = worst(steps)
-    circuits.lines.append(f"hold: worst pin step at code {list(circuits.records)[where]}")
-    common, where = worst(commons)
-    circuits.lines.append(f"hold: worst common-mode step at code {list(circuits.records)[where]}")
-    return {"pin_step_lsb": largest, "cm_step_mv": common}
+    for first, last in ((reference, opened), (opened + GATE_SETTLE, closed), (closed + GATE_SETTLE, stop)):
+        _, v = window(record.time, record.differential, first, last)
+        _, c = window(record.time, record.common, first, last)
+        steps.append(float(np.max(np.abs(v - before))) / LSB)
+        commons.append(float(np.max(np.abs(c - common_before))) * 1e3)
+
+    # Kicks of the gate edges
+    kicks = []
+    for name, edge in (("opening", opened), ("closing", closed)):
+        t, v = window(record.time, record.differential, edge, edge + GATE_SETTLE)
+        peak = float(v[np.argmax(np.abs(v - before))] - before) / LSB
+        area = integral(t, v - before, edge, edge + GATE_SETTLE)
+        kicks.append(area * 1e12)
+        record.lines.append(f"hold: code {code} {name} kicks the pins {peak:+.3f} LSB at most, "
+                            f"{area * 1e12:+.3f} pV s over {GATE_SETTLE * 1e9:.0f} ns")
+
+    held = (record.at(closed - 2e-9) - before) / LSB
+    after = (record.at(stop) - before) / LSB
+    record.lines.append(f"hold: code {code} held {held:+.3f} LSB just before the gates close, "
+                        f"{after:+.3f} LSB 100 ns after, settled step {max(steps):.3f} LSB, "
+                        f"common mode {max(commons):.3f} mV")
+    kick, _ = worst(kicks)
+    return {"pin_step_lsb": max(steps), "cm_step_mv": max(commons), "kick_pvs": kick}
 
 
 def ramp_slots(record: Record, held: bool) -> tuple[list[int], np.ndarray]:
@@ -354,43 +347,43 @@ def ramp_slots(record: Record, held: bool) -> tuple[list[int], np.ndarray]:
     return slots, np.array([record.at(record.slot(k + 1) - READ_MARGIN) for k in slots])
 
 
-def ramp(circuits: Circuits) -> dict[str, float]:
+def ramp(record: Record) -> dict[str, float]:
     """Largest settled step between slots, in whole LSB, and the time to reach the target.
 
-    The LSB is the circuit's own, from code 0 before the ramp to code 1023
-    after it. Each settled slot is counted as the nearest whole code, which
-    needs it within 0.45 LSB of one. The time runs from the start of the first
-    slot that leaves code 0 to the end of the first that reaches 1023.
+    The pins are held through the refresh at slot 512 when pin_hold rises
+    there. The LSB is the circuit's own, from code 0 before the ramp to code
+    1023 after it. Each settled slot is counted as the nearest whole code,
+    which needs it within 0.45 LSB of one. The time runs from the start of
+    the first slot that leaves code 0 to the end of the first that reaches
+    1023.
     """
-    steps, times = [], []
-    for name, record in circuits.records.items():
-        slots, values = ramp_slots(record, held=(name == "held"))
-        lsb = (values[-1] - values[0]) / 1023
-        if not 0.5 * LSB < lsb < 2 * LSB:
-            raise WaveformError(f"{name} circuit: LSB of {lsb * 1e3:.4g} mV, the ramp does not run from 0 to 1023")
-        levels = (values - values[0]) / lsb
-        codes = np.round(levels).astype(int)
-        departure = float(np.max(np.abs(levels - codes)))
-        if departure > RAMP_DEPARTURE:
-            k = int(np.argmax(np.abs(levels - codes)))
-            raise WaveformError(f"{name} circuit: slot {slots[k]} settles {levels[k]:.3f} LSB up the ramp, "
-                                f"too far from a whole code to count it")
-        moved = np.nonzero(codes != 0)[0]
-        arrived = np.nonzero(codes == 1023)[0]
-        if moved.size == 0 or arrived.size == 0 or np.any(codes[arrived[0]:] != 1023):
-            raise WaveformError(f"{name} circuit: the ramp does not settle on code 1023")
-        first, last = slots[moved[0]], slots[arrived[0]]
-        largest = int(np.max(np.abs(np.diff(codes))))
-        raw = float(np.max(np.abs(np.diff(levels))))
-        pauses = [slots[k + 1] for k in range(moved[0], arrived[0]) if codes[k + 1] == codes[k]]
-        elapsed = (last - first + 1) * SLOT
-        circuits.lines.append(f"ramp: {name} circuit, LSB {lsb * 1e3:.5f} mV, steps from slot {first} to slot {last}, "
-                              f"{elapsed * 1e6:.2f} us, largest step {largest} LSB ({raw:.3f} LSB settled), "
-                              f"worst departure from a code {departure:.3f} LSB, "
-                              f"paused at slots {' '.join(str(k) for k in pauses) or 'none'}")
-        steps.append(largest)
-        times.append(elapsed * 1e6)
-    return {"max_step_lsb": max(steps), "time_us": max(times)}
+    held = gate_window(record, MEASURED_REFRESH) is not None
+    name = "held" if held else "free"
+    slots, values = ramp_slots(record, held)
+    lsb = (values[-1] - values[0]) / 1023
+    if not 0.5 * LSB < lsb < 2 * LSB:
+        raise WaveformError(f"{name} pins: LSB of {lsb * 1e3:.4g} mV, the ramp does not run from 0 to 1023")
+    levels = (values - values[0]) / lsb
+    codes = np.round(levels).astype(int)
+    departure = float(np.max(np.abs(levels - codes)))
+    if departure > RAMP_DEPARTURE:
+        k = int(np.argmax(np.abs(levels - codes)))
+        raise WaveformError(f"{name} pins: slot {slots[k]} settles {levels[k]:.3f} LSB up the ramp, "
+                            f"too far from a whole code to count it")
+    moved = np.nonzero(codes != 0)[0]
+    arrived = np.nonzero(codes == 1023)[0]
+    if moved.size == 0 or arrived.size == 0 or np.any(codes[arrived[0]:] != 1023):
+        raise WaveformError(f"{name} pins: the ramp does not settle on code 1023")
+    first, last = slots[moved[0]], slots[arrived[0]]
+    largest = int(np.max(np.abs(np.diff(codes))))
+    raw = float(np.max(np.abs(np.diff(levels))))
+    pauses = [slots[k + 1] for k in range(moved[0], arrived[0]) if codes[k + 1] == codes[k]]
+    elapsed = (last - first + 1) * SLOT
+    record.lines.append(f"ramp: {name} pins, LSB {lsb * 1e3:.5f} mV, steps from slot {first} to slot {last}, "
+                        f"{elapsed * 1e6:.2f} us, largest step {largest} LSB ({raw:.3f} LSB settled), "
+                        f"worst departure from a code {departure:.3f} LSB, "
+                        f"paused at slots {' '.join(str(k) for k in pauses) or 'none'}")
+    return {"max_step_lsb": largest, "time_us": elapsed * 1e6}
 
 
 MEASUREMENTS = {"carry": carry, "settle": settle, "glitch": glitch, "hold": hold, "ramp": ramp}
@@ -408,7 +401,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if not path.exists():
             raise WaveformError(f"{path}: no waveform, so the deck found the circuit dead or did not finish")
-        record = load_circuits(path, CIRCUITS[name]) if name in CIRCUITS else load(path)
+        record = load(path)
         figures = MEASUREMENTS[name](record)
     except WaveformError as error:
         print(f"{name}: error: {error}", file=sys.stderr)

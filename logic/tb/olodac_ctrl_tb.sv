@@ -188,7 +188,6 @@ module olodac_ctrl_tb;
         if (slot() % REFRESH_SLOTS == 0) begin
             refresh_slots = refresh_slots + 1;
             expect_reset(1'b1);
-            expect_pin_hold = hold_seen[2];
             if (expect_pin_hold)
                 held_refreshes = held_refreshes + 1;
         end else begin
@@ -202,11 +201,19 @@ module olodac_ctrl_tb;
     endtask
 
     // Model a falling edge. The switches open at the fourth falling edge of a
-    // refresh slot, and only if the logic still runs at that moment.
+    // refresh slot, and only if the logic still runs at that moment. With hold
+    // set, the gates open at the falling edge before every refresh slot, the
+    // first one after the start-up hold included, and stay open from there.
     task automatic model_fall();
+        bit before_refresh;
+
         if (running() && expect_refresh && position() == SLOT_CYCLES - 1
                 && enabled_edges > WAKE_CYCLES)
             expect_fb_reset = 1'b0;
+        before_refresh = !running() || (position() == SLOT_CYCLES - 1
+                                        && slot() % REFRESH_SLOTS == REFRESH_SLOTS - 1);
+        if (enabled_edges > WAKE_CYCLES && before_refresh && hold_seen[1])
+            expect_pin_hold = 1'b1;
     endtask
 
     // Apply the asynchronous reset
