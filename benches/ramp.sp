@@ -28,14 +28,15 @@ rrst rst_src rst_n 1k
 
 * code 0, then 1023 half a slot before slot 259 samples it
 * The ramp of 256 steps then crosses the refresh at slot 512 a few steps before
-* its end, so the deck ends soon after the refresh. The ramp from the reset
-* code 512 down to 0 ends by slot 130.
+* its end, so the deck ends soon after the refresh.
 vcode code 0 pwl(0 0 56815.6n 0 56816.6n {dvdd})
 
-* slew 3 (4 LSB a slot), hold from the parameter hold
+* slew 0 until 50 us, then 3 (4 LSB a slot), and hold from the parameter hold
+* With slew at 3 from the start the output would first ramp from the reset
+* code 512 down to 0, which costs a third of the run.
 .csparam hold = {hold}
 vhold hold 0 pwl(0 0 50n {hold * dvdd})
-vslew slew 0 pwl(0 0 50n {dvdd})
+vslew slew 0 pwl(0 0 50u 0 50.001u {dvdd})
 
 * logic
 xctrl clk rst_n ready code code code code code code code code code code

@@ -27,7 +27,7 @@ binary-to-thermometer decoder.
     |             |<------------| fb_switch      |<---------+----+   |
     |             |   ready     +----------------+                   |
     +-------------+       sum -->| ota |<-cmc-| cmfb |<---------------+
-                                 +-----+---> outp, outn (2 pF each)
+                                 +-----+---> out_switch ---> outp, outn (2 pF each)
 
 Pins
 ----
@@ -51,6 +51,14 @@ Pins
      - input
      - Asynchronous reset, active low. While it is low the feedback
        capacitors are held in reset and the output is 0 V differential.
+   * - ``hold``
+     - input
+     - Static mode pin, DVDD levels, default low. High holds the output pins
+       on their load through each refresh (see Modes).
+   * - ``slew[2:0]``
+     - input
+     - Static mode pins, DVDD levels, default 0. n above 0 ramps the output
+       toward each new code by at most 2^(n-1) LSB a slot (see Modes).
    * - ``refresh``
      - output
      - High during a refresh slot (200 ns every 102.4 us). The output sits
@@ -72,8 +80,10 @@ Pins
      - supply
      - Common ground.
 
-``ready`` (bias cell good, shifted to DVDD) and ``fb_reset`` (reset switches
-closed) run between the blocks and are not pins of the IP.
+``ready`` (bias cell good, shifted to DVDD), ``fb_reset`` (reset switches
+closed) and ``pin_hold`` (output gates open) run between the blocks and are
+not pins of the IP. The output gates (``out_switch``) sit between the OTA
+outputs and ``outp``/``outn``. With ``hold`` low they stay closed.
 
 Operating conditions
 --------------------
@@ -176,8 +186,9 @@ code 1023 and tt, and near zero at mid-scale. It repeats every 102.4 us,
 that is at 9.77 kHz. A buck converter's error loop sees it as a pulse on its
 setpoint, and a loop with a crossover frequency f_c turns a pulse of area A
 into a dip of about 2 pi f_c A in the regulated voltage: about 64 mV for the
-full-scale pulse and a 50 kHz crossover. Keep the crossover low, or feed the
-setpoint through a filter that is slow against 250 ns, where the dip matters.
+full-scale pulse and a 50 kHz crossover. Keep the crossover low, feed the
+setpoint through a filter that is slow against 250 ns, or set ``hold`` high
+(see Modes), where the dip matters.
 
 The code sampled in the slot before a refresh slot is never applied: the
 refresh slot samples the code again, and that code is applied after it. The
@@ -194,6 +205,93 @@ Once both are high the logic holds the reset for 4 us (80 clock cycles), so
 that the bias and the output common mode have settled, and its first slot is a refresh slot. A
 brown-out that drops AVDD to 1.5 V takes ready low, and the output returns
 within the ``brownout_recovery`` time once AVDD is back.
+
+Modes
+-----
+
+Two static pins of the logic change how the output behaves. Leave them at
+their defaults (``hold`` low, ``slew[2:0]`` at 0) and the IP works as the
+rest of this datasheet says, with the output gates closed. Change them only
+while the setpoint is steady. Each pin passes two synchroniser flops, and a
+new ``slew`` value is taken only when two successive samples agree.
+
+Held output through the refresh
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``hold`` high the output gates open half a clock before every refresh
+slot and close 100 ns into the slot after it, once the OTA has settled on the
+code again. In between, the pins keep their value on their own load, so the
+setpoint no longer blanks. The OTA's feedback and the CMFB sense stay on the
+OTA side of the gates. The pins are held for 325 ns, and the slot after the
+refresh shows its new code from 100 ns on, so one slot in 512 is stale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event, ``hold`` high
+     - Time
+   * - Gates open (pin_hold rises)
+     - falling clock edge 25 ns before the refresh slot
+   * - Reset pattern on the arrays, reset switches closed
+     - start of the refresh slot
+   * - Reset switches open
+     - 175 ns after its start
+   * - Code applied again
+     - start of the next slot
+   * - Gates close (pin_hold falls)
+     - 100 ns into that slot, 2 clock cycles
+   * - Pins settled on the OTA again
+     - within 20 ns of the close
+
+The first refresh after the start-up hold is held too, at the output of the
+reset state. A held refresh runs to its end when ``hold`` is cleared during
+it, and rst_n or ready falling closes the gates at once.
+
+Each gate edge kicks the pins for about a nanosecond by up to 4 LSB at codes
+0 and 1023, about 6 to 9 pV s, which the results table gives beside the
+settled step. The held pins need a capacitive load. A resistor R from each pin
+to a voltage near the common mode moves the held differential output by
+V x 325 ns / (R x C) with V the held differential voltage and C the load of
+each pin, so at full scale and 2 pF each pin must see at least 333 MOhm
+(0.25 LSB). That rules out a resistive divider on the pins while ``hold`` is
+high. The model gives an SFDR of 69.0 dBc at tt with ``hold`` high, against
+53.6 dBc with ``hold`` low (``model.sfdr_hold_dbc``).
+
+.. figure:: hold.png
+
+   The refresh at slot 512 with code 1023 held, ``hold`` low (settle bench)
+   and high (hold bench), at tt on the extracted array. Generated by
+   ``scripts/plots.py``.
+
+Slew-limited ramp
+~~~~~~~~~~~~~~~~~
+
+With ``slew`` at n above 0 the logic moves the applied code toward each new
+code by at most 2^(n-1) LSB a slot, so the output follows as a staircase of
+small steps that each settle within their slot. A buck converter then ramps
+its own output without an inrush. A code that arrives during a ramp becomes
+the new target at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event, ``slew`` = n above 0
+     - Time
+   * - Code sampled
+     - first rising clock edge of slot k
+   * - First step
+     - start of slot k + 1
+   * - Step
+     - 2^(n-1) LSB a slot (1 to 64 LSB), the last one shorter
+   * - Refresh slot
+     - no step
+   * - Slot after a held refresh (``hold`` high)
+     - no step, the code before the refresh is applied again
+   * - Full scale, 0 to 1023 at ``slew`` = 3
+     - 256 steps, 51.2 us plus one paused slot for each refresh crossed (two
+       with ``hold`` high)
+   * - After a reset or a brown-out
+     - the ramp starts from code 512 (0 V differential)
 
 Results
 -------

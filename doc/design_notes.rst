@@ -790,3 +790,90 @@ plane is now cut at every row gap between the channel and the array, where
 no track runs. The small ballasts also failed TM1.a, because the PCell's own
 top-plate pad stood out of the strap that joins it to VSS; the strap now
 covers the pad's whole extent.
+
+Output gates opened on the refresh edge
+---------------------------------------
+The first held refresh (``signoff sim signoff/olodac.toml hold --corner tt``)
+read a pin step of 26.6 LSB at codes 0 and 1023 and a common-mode step of
+8.7 mV at every code. The pins were flat through the hold, but 44 mV off. The
+gates opened on the refresh slot's first rising edge, the same edge that puts
+the reset pattern on the arrays and closes the reset switches. The OTA
+outputs start toward the reset level within a few ns of that edge, before
+pin_hold has passed the input buffer, the level shifter and the gate drivers,
+so the pins followed about 4.4 % of the OTA's 0.5 V swing before the gates
+were off. The block bench of the gates alone had not shown it, because its
+sources stay still while the gates open.
+
+The logic now opens the gates at the falling clock edge before the refresh
+slot, 25 ns early, while the pins still carry the settled code. A flop on the
+falling edge (hold_early) raises pin_hold, the rising-edge flop (hold_window)
+takes it over at the slot's start and drops it 2 cycles into the slot after
+the refresh, and pin_hold is (hold_early and run) or hold_window. The two
+flops overlap at the slot start, so the gate never sees two inputs move at
+once, and run drops pin_hold at once when rst_n or ready falls. The settled
+step at tt fell to 0.10 LSB and the common-mode step to 1.0 mV. The timing
+constraints give pin_hold the budget of fb_reset, against both clock edges.
+
+Kicks of the output gates
+-------------------------
+Each edge of the output gates kicks the held pins by 3.5 to 4.0 LSB for
+about a nanosecond at codes 0 and 1023 (tt), about 6 pV s, and the pins come
+back within 0.1 LSB well inside 20 ns. The hold bench therefore counts the
+settled step: the worst departure from the value before the hold, outside
+the 20 ns after each gate edge. The peak and the area of each kick are
+logged, and the larger area is printed as ``hold.kick_pvs``, which no row
+judges. A buck converter's loop with a 50 kHz crossover turns 6 pV s into
+about 2 uV.
+
+Edge rate of the output gates
+-----------------------------
+On the block bench (``benches/out_switch.sp``, ideal 50 Ohm sources) the
+opening step depended on how fast the two gate phases switch. With the NMOS
+gates falling and the PMOS gates rising in about 2 ns the worst step was
+0.23 LSB and 0.51 mV; with both about twice as slow 0.45 LSB and 1.5 mV, and
+with both slow 0.77 LSB. Slow edges let the main devices return more of
+their channel charge to the low-impedance OTA side, while the half-size
+dummies still take their whole charge from the pin, so the dummies
+overcompensate. The fast edges were kept. The first gate sizes (NMOS 4 um,
+PMOS 8 um) read 1436 Ohm at ss, 3.0 V and 125 C against the 1 kOhm budget,
+and the gates were widened to 5.5 um and 13 um, which read 918 Ohm there.
+
+One logic simulation a process
+------------------------------
+The first hold and ramp decks ran three and two whole circuits side by side,
+each with its own copy of the logic. ngspice warned "mismatched
+XSPICE/co-simulator input counts: 17/0" for every copy after the first and
+the logic never ran, which is the limit already met by the settle bench
+(two logic instances in one deck). Each run now holds one circuit. The code
+of the hold bench and the hold pin of the ramp bench come from their rows'
+``at`` parameters, so signoff runs one deck for each code and each mode, in
+parallel.
+
+Length of the ramp deck
+-----------------------
+A ramp that starts three slots before the refresh at slot 512 runs until
+slot 770, 159.2 us, and its two runs took 2604 s of CPU time at tt with the
+machine full. The ramp now starts at slot 260 and crosses the refresh a few
+steps before its end, so the deck runs 109.6 us. The refresh still falls
+inside the ramp with hold low and high.
+
+Ramp steps in whole codes
+-------------------------
+A settled step of 4 codes reads 4 LSB plus the DNL of the codes it crosses,
+and the thermometer carries alone give up to 0.06 LSB on the nominal
+circuit, so a raw step would break a 4 LSB limit without any fault. The ramp
+bench counts each settled slot as the nearest whole code of the circuit's
+own LSB (from code 0 before the ramp to 1023 after it) and fails when a slot
+sits more than 0.45 LSB from a whole code. The largest step is then a count
+of codes, and a double step reads 8. The largest raw step is logged beside
+it.
+
+Settling through the closed gates
+---------------------------------
+With hold low the gates stay closed, and their ON resistance (590 Ohm at tt)
+into the 2 pF pin load adds a pole near 135 MHz after the OTA. At tt the
+full-scale step settled in 76.5 ns against 74.2 ns without the gates, and
+the return from a refresh in 52.4 ns against 51.2 ns
+(``signoff sim signoff/olodac.toml settle --corner tt``), inside the 10 ns
+that the plan allows. The gates also take the pin load off the OTA's output,
+and the differential phase margin rose from 76.7 to 80.9 deg at tt.

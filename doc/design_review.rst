@@ -327,22 +327,37 @@ A row marked open names the work that will cover it.
        -2.2 mV and +4.3 mV at codes 0 and 1023 (3.3 LSB differential), and
        code 512 cancels it. A hold capacitor breaks the settling row.
      - high
-     - Open, for the held-output mode: no hold capacitor, up to 1 kOhm,
-       half-size dummies, a 1 LSB limit at codes 0, 512 and 1023.
-     - Open: ``hold.pin_step_lsb`` and ``hold.cm_step_mv``.
+     - ``cells/out_switch.spice``: sg13_hv transmission gates of 590 Ohm
+       (tt) to 918 Ohm (ss, 3.0 V, 125 C), half-size dummies on the pin
+       side, no hold capacitor. The gates open at the falling clock edge
+       before the refresh slot, because the OTA outputs start to move within
+       a few ns of the slot's first edge (design notes, output gates opened
+       on the refresh edge).
+     - Closed: ``hold.pin_step_lsb`` at most 0.20 LSB and
+       ``hold.cm_step_mv`` at most 1.42 mV at codes 0, 512 and 1023 at every
+       corner (``signoff sim signoff/olodac.toml hold``); the gates alone in
+       ``out_switch.sp``.
    * - M2
      - Gates closed only at the end of the slot after the refresh leave two
        stale slots a refresh, 62.7 dBc on an ideal record.
      - medium
-     - Open, for the held-output mode: close 100 ns into that slot.
-     - Open: ``model.sfdr_hold_dbc`` and the common-mode step at the close.
+     - The gates close 2 clock cycles (100 ns) into the slot after the
+       refresh, and the model holds the sample before each refresh slot for
+       that one slot.
+     - Closed: ``model.sfdr_hold_dbc`` 69.0 dBc at tt (project row at least
+       66 dBc); the common-mode step over the close is part of
+       ``hold.cm_step_mv``; the planted fault ``logic_hold_late`` (gates
+       closing at the end of that slot) fails ``logic_bench``.
    * - M3
      - A ramp with ``slew`` = 3 and ``hold`` high steps while the pins are
        held, so they jump 8 LSB at the close.
      - medium
-     - Open, for the ramp mode: the ramp stays paused until the gates close.
-     - Open: ``ramp.max_step_lsb`` and ``ramp.time_us`` across a refresh
-       with ``hold`` low and high.
+     - With slew above 0 the slot after a held refresh applies the code of
+       the slot before it again, and the ramp resumes in the slot after
+       that.
+     - Closed: ``ramp.max_step_lsb`` and ``ramp.time_us`` across the refresh
+       at slot 512 with ``hold`` low and high at every corner (``signoff sim
+       signoff/olodac.toml ramp``); the logic testbench checks the pause.
    * - M4
      - A trim range of 2.5 % needs Ct of at least 0.106 Cu, so 63 Ct is
        5.2 % of Cf, and a 0.1 % step leaves up to 0.51 LSB after the search.

@@ -7,8 +7,8 @@ the model. Every picture is a generated file: rerun this script, never edit it.
     python3 scripts/plots.py --run build/signoff/olodac --corner tt
 
 --run is the folder of a `signoff run` (or `signoff sim`) of signoff/olodac.toml.
-The settle and glitch waveforms are read from its tt runs, and the model plots
-from the parameters that its model bench wrote at the same corner.
+The settle, glitch, hold and ramp waveforms are read from its tt runs, and the
+model plots from the parameters that its model bench wrote at the same corner.
 """
 
 import argparse
@@ -35,9 +35,9 @@ DRAWS = 1000
 SEED = 1
 
 
-def find_run(run, bench, corner):
-    """Folder of one bench at one corner, without mismatch."""
-    candidates = sorted((run / "spec" / bench).glob(f"{corner}*"))
+def find_run(run, bench, corner, pattern=""):
+    """Folder of one bench at one corner, without mismatch, whose name ends in pattern."""
+    candidates = sorted((run / "spec" / bench).glob(f"{corner}*{pattern}"))
     candidates = [path for path in candidates if (path / f"{bench}.dat").exists() or bench == "model"]
     if not candidates:
         raise SystemExit(f"plots: no {bench} run at {corner} under {run}")
@@ -115,6 +115,33 @@ def glitch_plot(run, corner):
     save(figure, "glitch.png", f"glitch at {corner}, extracted array")
 
 
+def hold_plot(run, corner):
+    held = load(find_run(run, "hold", corner, "code_1023") / "hold.dat")
+    free = load(find_run(run, "settle", corner) / "settle.dat")
+    figure, (wide_axes, close_axes) = plt.subplots(1, 2, figsize=SIZE)
+
+    # Plot the refresh at slot 512 with code 1023, held and free, from the refresh slot's start
+    slot = REFRESH_SLOTS
+    for record, label in ((free, "hold low"), (held, "hold high")):
+        begin = record.slot(slot)
+        before = record.at(begin - 40e-9)
+        keep = (record.time >= begin - 60e-9) & (record.time <= begin + 2 * SLOT)
+        t = (record.time[keep] - begin) * 1e9
+        error = (record.differential[keep] - before) / LSB
+        wide_axes.plot(t, error, label=label)
+        close_axes.plot(t, error, label=label)
+    wide_axes.set_xlim(-60, 400)
+    wide_axes.set_ylabel("output less value before (LSB)")
+    wide_axes.set_title("refresh with code 1023", fontsize=9)
+    wide_axes.legend(fontsize=7)
+    close_axes.set_xlim(-60, 400)
+    close_axes.set_ylim(-5, 5)
+    close_axes.set_title("same, +/-5 LSB", fontsize=9)
+    for axes in (wide_axes, close_axes):
+        axes.set_xlabel("time after the refresh slot starts (ns)")
+    save(figure, "hold.png", f"hold and settle at {corner}, extracted array")
+
+
 def model_plots(run, corner):
     from olodac import model
 
@@ -158,6 +185,7 @@ def main():
     args = parser.parse_args()
     settle_plot(args.run, args.corner)
     glitch_plot(args.run, args.corner)
+    hold_plot(args.run, args.corner)
     model_plots(args.run, args.corner)
     return 0
 
