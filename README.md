@@ -15,7 +15,8 @@ OLODAC is a 10-bit differential charge-redistribution reference DAC with a fully
  |             |<------------| fb_switch      |<---------+----+   |
  |             |   ready     +----------------+                   |
  +-------------+       sum -->| ota |<-cmc-| cmfb |<---------------+
-                              +-----+---> outp, outn (2 pF each)
+   | pin_hold                 +-----+---> out_switch ---> outp, outn (2 pF each)
+   +----------------------------------------^
 ```
 
 ## Results
@@ -60,6 +61,10 @@ The output common mode under mismatch is held by the CMFB's servo (design note "
 The whole CI run took 2114 s (35 min) of wall time and 246 minutes of CPU time on 8 cores, from the clone to the last line of its log (`benches/README.rst` gives each bench's time). Run it on an otherwise idle machine: the settle bench at ss_cold takes about 10 minutes of the 30 that signoff allows a run, and an earlier run that shared the cores with the sweeps of `make mismatch` and `make seed` ran past that limit and gave no settle figure at ss_cold.
 
 The logic holds the reset for 4 us once rst_n and ready are both high, and the benches that run it release rst_n at 1 us, after ready has risen at every corner and crossing, so no condition of `make crossings` (six crossings, slow-hot and fast-cold among them) leaves a bench without its figure (`doc/crossings.rst`).
+
+## Modes
+
+Two static pins of `olodac_ctrl` go beyond the specification. With both at their defaults (`hold` low, `slew[2:0]` at 0) the output gates between the OTA and the pins stay closed and every locked row is measured there. With `hold` high the gates open half a clock before each refresh slot and close 100 ns into the slot after it, so the pins keep their value through the refresh instead of blanking to 0 V. With `slew` at n above 0 the logic steps the applied code toward each new code by at most 2^(n-1) LSB a slot, pausing in each refresh slot and, with `hold` high, in the slot after it. The datasheet's Modes section gives the timing, the load the held pins need, and the figures.
 
 ## Drawn core
 
