@@ -163,7 +163,7 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Drive lines take the code
      - start of slot n + 1, 200 ns after sampling
    * - Full-scale step within 0.5 LSB
-     - 53.3 to 102.2 ns into slot n + 1 over the corners
+     - 56.0 to 104.8 ns into slot n + 1 over the corners
    * - Refresh slot
      - every 512th slot, 102.4 us apart
    * - Reset switches open in a refresh slot
@@ -171,7 +171,7 @@ the start of the next slot. A refresh stores less than 0.1 LSB of error
    * - Code applied again
      - start of the next slot
    * - Output back within 0.5 LSB of its value before the refresh
-     - 37.0 to 67.7 ns after the code is applied again (``settle.refresh_ns``)
+     - 41.0 to 70.9 ns after the code is applied again (``settle.refresh_ns``)
 
 The settling times in this table come from the CI run of the results table
 below, on the extracted array with the buffer's schematics.
@@ -179,7 +179,7 @@ below, on the extracted array with the buffer's schematics.
 The refresh blanks the output. From the start of the refresh slot the output
 leaves the held value, sits near 0 V differential while Cf is reset, and is
 back within 0.5 LSB of the held value ``settle.blank_ns`` after the slot's
-start, 251.2 ns at tt and 267.7 ns at ss_cold with code 1023 held
+start, 252.4 ns at tt and 270.9 ns at ss_cold with code 1023 held
 (``signoff sim signoff/olodac.toml settle``, extracted array). The blank's
 error area is about the held differential voltage times 205 ns, -203 nV s at
 code 1023 and tt, and near zero at mid-scale. It repeats every 102.4 us,
@@ -248,14 +248,15 @@ reset state. A held refresh runs to its end when ``hold`` is cleared during
 it, and rst_n or ready falling closes the gates at once.
 
 Each gate edge kicks the pins for about a nanosecond by up to 4 LSB at codes
-0 and 1023, about 6 to 9 pV s, which the results table gives beside the
-settled step. The held pins need a capacitive load. A resistor R from each pin
+0 and 1023, 5.7 to 9.4 pV s over the corners, which the results table gives
+beside the settled step. The held pins need a capacitive load. A resistor R from each pin
 to a voltage near the common mode moves the held differential output by
 V x 325 ns / (R x C) with V the held differential voltage and C the load of
 each pin, so at full scale and 2 pF each pin must see at least 333 MOhm
 (0.25 LSB). That rules out a resistive divider on the pins while ``hold`` is
 high. The model gives an SFDR of 69.0 dBc at tt with ``hold`` high, against
-53.6 dBc with ``hold`` low (``model.sfdr_hold_dbc``).
+53.6 dBc with ``hold`` low (``model.sfdr_hold_dbc``, CI run of the results
+table).
 
 .. figure:: hold.png
 
@@ -298,12 +299,13 @@ Results
 
 The figures come from one ``.ci/run`` on a clean clone on 24 December 2026,
 of the circuits as they stand, which ran ``signoff run signoff/olodac.toml``
-(SIGNOFF PASS) and ``signoff run signoff/dac_core.toml`` (SIGNOFF PASS), with
-``signoff/pending`` empty; ``signoff run --release`` on the same commit ended
-in SIGNOFF PASS on both (olodac: lock 2 of 2, spec 28 of 28, faults 3 of 3; dac_core: lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1). In every
-transistor row dac_core is its extracted netlist (capacitance only, from the
-drawn layout) and the OTA, CMFB, bias cell and reset switch are schematics
-with estimated wiring loads. Rows with mismatch give the range over 8 fixed
+(SIGNOFF PASS, spec 40 of 40, faults 4 of 4) and ``signoff run
+signoff/dac_core.toml`` (SIGNOFF PASS), with ``signoff/pending`` empty. No
+``signoff run --release`` was made on this commit. In every transistor row
+dac_core is its extracted netlist (capacitance only, from the drawn layout)
+and the OTA, CMFB, bias cell, reset switch and output gates are schematics
+with estimated wiring loads. Every locked row is measured with ``hold`` low
+and ``slew`` at 0. Rows with mismatch give the range over 8 fixed
 samples. The source column says where each figure comes from.
 
 .. list-table::
@@ -317,9 +319,9 @@ samples. The source column says where each figure comes from.
      - Limit
      - Source
    * - Carry step error (carry_step_error)
-     - 0.065 to 0.152 LSB
-     - 0.044 to 0.157 LSB
-     - 0.077 to 0.186 LSB
+     - 0.067 to 0.152 LSB
+     - 0.053 to 0.182 LSB
+     - 0.063 to 0.160 LSB
      - at most 0.5 LSB
      - transistors, 8 samples, 100 mV of 1 MHz on AVDD
    * - Endpoint INL, 99.7th percentile (inl)
@@ -335,21 +337,21 @@ samples. The source column says where each figure comes from.
      - none
      - model, 1000 draws
    * - Full-scale step settled within 0.5 LSB (settle_step)
-     - 74.2 ns
-     - 102.2 ns
-     - 53.3 ns
+     - 76.5 ns
+     - 104.8 ns
+     - 56.0 ns
      - at most 200 ns
      - transistors
    * - Return from a refresh (settle_refresh)
-     - 51.2 ns
-     - 67.7 ns
-     - 37.0 ns
+     - 52.4 ns
+     - 70.9 ns
+     - 41.0 ns
      - at most 200 ns
      - transistors
    * - Stored error of a refresh (refresh_jump)
-     - 0.011 LSB
-     - 0.002 LSB
-     - 0.009 LSB
+     - 0.008 LSB
+     - 0.001 LSB
+     - 0.007 LSB
      - at most 0.1 LSB
      - transistors
    * - Droop over 102.4 us at 125 C (droop)
@@ -359,15 +361,15 @@ samples. The source column says where each figure comes from.
      - at most 0.25 LSB
      - transistors
    * - Rejection of 1 MHz AVDD ripple (ripple_rejection)
-     - 59.4 to 69.2 dB
-     - 59.0 to 69.1 dB
-     - 59.3 to 69.1 dB
+     - 59.5 to 72.8 dB
+     - 59.4 to 71.5 dB
+     - 60.0 to 75.6 dB
      - at least 50 dB
      - transistors, 8 samples
    * - Mid-scale glitch area (glitch)
-     - 0.30 pV s
+     - 0.27 pV s
      - 0.11 pV s
-     - 0.49 pV s
+     - 0.47 pV s
      - at most 20 pV s
      - transistors
    * - SFDR, 100 kHz at 5 MS/s (sfdr, stretch)
@@ -377,15 +379,15 @@ samples. The source column says where each figure comes from.
      - at least 66 dBc, **missed**
      - model, 1000 draws
    * - Output noise 10 kHz to 10 MHz (noise, stretch)
-     - 91.1 uV
-     - 78.6 uV
-     - 108.5 uV
+     - 92.0 uV
+     - 79.7 uV
+     - 109.4 uV
      - at most 200 uV
      - .noise on transistors plus computed kT/C, an estimate
    * - Model against transistors at 16 codes (model_agreement)
-     - 0.013 LSB
-     - 0.007 LSB
-     - 0.027 LSB
+     - 0.009 LSB
+     - 0.005 LSB
+     - 0.024 LSB
      - at most 0.25 LSB
      - transistors and model
    * - Worst settled error (function)
@@ -402,20 +404,20 @@ samples. The source column says where each figure comes from.
      - transistors
    * - Output common mode with mismatch (output_cm_mismatch)
      - 1.642 to 1.656 V
-     - 1.642 to 1.655 V
-     - 1.641 to 1.656 V
+     - 1.642 to 1.656 V
+     - 1.642 to 1.656 V
      - 1.60 to 1.70 V
      - transistors, 8 samples, three held circuits a run
    * - Differential phase margin (dm_stability)
-     - 76.7 deg
-     - 77.9 deg
-     - 73.9 deg
+     - 80.9 deg
+     - 83.7 deg
+     - 77.8 deg
      - at least 60 deg
      - transistors
    * - Common-mode phase margin (cm_stability)
-     - 73.3 deg
-     - 71.0 deg
-     - 73.7 deg
+     - 73.5 deg
+     - 71.5 deg
+     - 73.8 deg
      - at least 45 deg
      - transistors
    * - Start-up after a 1 us / 100 us AVDD ramp (startup)
@@ -426,7 +428,7 @@ samples. The source column says where each figure comes from.
      - transistors with the logic
    * - Return from a brown-out to 1.5 V (brownout_recovery)
      - 4.24 us
-     - 4.44 us
+     - 4.45 us
      - 4.08 us
      - at most 20 us
      - transistors with the logic
@@ -455,7 +457,7 @@ samples. The source column says where each figure comes from.
      - at most 10 pV s
      - extracted dac_core alone
    * - Spread of the 42 drive arrivals (drive_skew, project row)
-     - 15.95 ps
+     - 13.35 ps
      -
      -
      - at most 30 ps
@@ -467,7 +469,7 @@ samples. The source column says where each figure comes from.
      - 0
      - RTL in Icarus
    * - Setup and hold slack, slow and fast Liberty, 5 % derate
-     - 7.96 ns, 0.134 ns
+     - 7.52 ns, 0.130 ns
      -
      -
      - at least 0
@@ -478,6 +480,54 @@ samples. The source column says where each figure comes from.
      -
      - 0
      - routed logic
+   * - Output gates alone, ON resistance (out_switch_ron, project row)
+     - 590 Ohm
+     - 696 Ohm
+     - 473 Ohm
+     - at most 1 kOhm
+     - gates between ideal 50 Ohm sources and 2 pF
+   * - Phase margins with the output gates open, dm / cm (project rows)
+     - 77.1 / 81.4 deg
+     - 79.4 / 81.8 deg
+     - 74.4 / 80.7 deg
+     - at least 60 / 45 deg
+     - transistors, reset and held configurations
+   * - ``hold`` high: settled pin step at codes 0, 512, 1023 (hold_pin_step)
+     - 0.101 LSB
+     - 0.128 LSB
+     - 0.202 LSB
+     - at most 1 LSB
+     - transistors with the logic
+   * - ``hold`` high: common-mode step (hold_cm_step)
+     - 1.00 mV
+     - 0.69 mV
+     - 1.42 mV
+     - at most 5 mV
+     - transistors with the logic
+   * - ``hold`` high: kick area of a gate edge (hold.kick_pvs)
+     - 6.0 pV s
+     - 9.4 pV s
+     - 5.7 pV s
+     - none
+     - transistors with the logic
+   * - ``hold`` high: SFDR (sfdr_hold)
+     - 69.0 dBc
+     - 69.5 dBc
+     - 68.5 dBc
+     - at least 66 dBc
+     - model, 1000 draws
+   * - ``slew`` = 3: largest settled step, hold low and high (ramp_step)
+     - 4 LSB
+     - 4 LSB
+     - 4 LSB
+     - at most 4 LSB
+     - transistors with the logic
+   * - ``slew`` = 3: 0 to 1023, hold low / high (ramp_time)
+     - 51.4 / 51.6 us
+     - 51.4 / 51.6 us
+     - 51.4 / 51.6 us
+     - at most 51.6 us
+     - transistors with the logic
 
 A start-up time of 0 means that the output had settled before the 100 us
 ramp ended. After a 1 us ramp the start-up and brown-out times are set by the
@@ -489,6 +539,8 @@ run), the 108 held circuits of 36 ripple runs sat between 1.642 and 1.657 V,
 3.0 to 3.4 mV rms at each corner, and every run was alive. The glitch row is met after four recorded attempts on the
 drawn core (same document, glitch on the drawn core), and the SFDR stretch
 row is set by the refresh slot (same document, SFDR and the refresh slot).
+With ``hold`` high the model reaches 68.5 to 69.5 dBc (``sfdr_hold``), but the
+locked row is measured with ``hold`` low.
 
 Glitch
 ------
@@ -498,10 +550,10 @@ final value (511 to 512 and back), less the area of a one-LSB step (512 to
 513 and back) scaled to the same height, the worst of up and down. The
 subtraction removes the settling that any 1-LSB step has and keeps the part
 that belongs to the mid-scale carry. The raw areas are printed beside the
-net figure: +/-20.2 pV s at tt, +/-25.5 at ss_cold and +/-15.7 at ff_hot in
-the run above, against a net 0.30, 0.11 and 0.49 pV s. With 8 mismatch
-samples (``make mismatch``, a separate run) the net area reached 4.55 pV s at
-tt, 6.43 at ss_cold and 4.14 at ff_hot.
+net figure: +/-21.7 pV s at tt, +/-27.6 at ss_cold and +/-17.5 at ff_hot in
+the run above, against a net 0.27, 0.11 and 0.47 pV s. With 8 mismatch
+samples (``make mismatch``, a separate run made before the output gates) the
+net area reached 4.55 pV s at tt, 6.43 at ss_cold and 4.14 at ff_hot.
 
 .. figure:: glitch.png
 

@@ -855,7 +855,13 @@ A ramp that starts three slots before the refresh at slot 512 runs until
 slot 770, 159.2 us, and its two runs took 2604 s of CPU time at tt with the
 machine full. The ramp now starts at slot 260 and crosses the refresh a few
 steps before its end, so the deck runs 109.6 us. The refresh still falls
-inside the ramp with hold low and high.
+inside the ramp with hold low and high. That deck still ramped from the reset
+code 512 down to 0 after the start-up hold, 128 more steps, and its runs at
+ss_cold ran past signoff's 30 minutes with seven other runs on the machine
+(``signoff sim signoff/olodac.toml ramp --corner ss_cold``, no figure). The
+deck now holds slew at 0 until 50 us, so code 0 is applied at once, and the
+two runs at tt took 1814 s of CPU time together. The ramp bench has 60
+minutes a run.
 
 Ramp steps in whole codes
 -------------------------

@@ -21,44 +21,53 @@ OLODAC is a 10-bit differential charge-redistribution reference DAC with a fully
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on 24 December 2026, of the circuits as they stand (the run of the commit "Record the crossings with the slow-hot and fast-cold corners, the OTA gain and reset switch at the hot low-supply corners, and the new bench times"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched) and `signoff run signoff/olodac.toml` in SIGNOFF PASS, with the planted faults caught, 3 of 3, and `signoff/pending` empty. On the same commit, `signoff run --release` was run on both configurations with the lock compared: SIGNOFF PASS on both (olodac: lock 2 of 2, spec 28 of 28, faults 3 of 3; dac_core: lock, DRC, LVS, extraction, spec 3 of 3, faults 1 of 1). In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell and reset switch as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry, ripple and output_cm_mismatch rows give the range over 8 mismatch samples. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
+The figures below come from one `.ci/run` on a clean clone on 24 December 2026, of the circuits as they stand (the run of the commit "Give the ramp runs an hour, describe the mode benches and the modes in the README"). `signoff run signoff/dac_core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched) and `signoff run signoff/olodac.toml` in SIGNOFF PASS (spec 40 of 40), with the planted faults caught, 4 of 4, and `signoff/pending` empty. No `signoff run --release` was made on this commit; the last release, SIGNOFF PASS on both configurations, was of the circuit before the output gates. In every transistor row dac_core is simulated as its extracted netlist (capacitance only, from the drawn layout), and the OTA, CMFB, bias cell, reset switch and output gates as schematics with estimated wiring loads. The inl and sfdr rows come from the Python model, with its parameters simulated at the same corner. The carry, ripple and output_cm_mismatch rows give the range over 8 mismatch samples. Every locked row is measured with the mode pins at their defaults. The datasheet, `doc/datasheet.rst`, has every row with its source and the plots.
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| carry_step_error | carry.step_error_lsb | 0.065 to 0.152 LSB | 0.044 to 0.157 LSB | 0.077 to 0.186 LSB | at most 0.5 LSB |
+| carry_step_error | carry.step_error_lsb | 0.067 to 0.152 LSB | 0.053 to 0.182 LSB | 0.063 to 0.160 LSB | at most 0.5 LSB |
 | inl (model) | model.inl_p997_lsb | 0.278 LSB | 0.289 LSB | 0.288 LSB | at most 1 LSB |
-| settle_step | settle.step_ns | 74.2 ns | 102.2 ns | 53.3 ns | at most 200 ns |
-| settle_refresh | settle.refresh_ns | 51.2 ns | 67.7 ns | 37.0 ns | at most 200 ns |
+| settle_step | settle.step_ns | 76.5 ns | 104.8 ns | 56.0 ns | at most 200 ns |
+| settle_refresh | settle.refresh_ns | 52.4 ns | 70.9 ns | 41.0 ns | at most 200 ns |
 | droop (125 C) | droop.droop_lsb | 0.015 LSB | 0.009 LSB | 0.016 LSB | at most 0.25 LSB |
-| ripple_rejection | psrr.rejection_db | 59.4 to 69.2 dB | 59.0 to 69.1 dB | 59.3 to 69.1 dB | at least 50 dB |
-| glitch | glitch.area_pvs | 0.30 pV s | 0.11 pV s | 0.49 pV s | at most 20 pV s |
+| ripple_rejection | psrr.rejection_db | 59.5 to 72.8 dB | 59.4 to 71.5 dB | 60.0 to 75.6 dB | at least 50 dB |
+| glitch | glitch.area_pvs | 0.27 pV s | 0.11 pV s | 0.47 pV s | at most 20 pV s |
 | power | power.total_mw | 2.97 mW | | | at most 4 mW |
 | sfdr (stretch, model) | model.sfdr_dbc | 53.6 dBc | 53.6 dBc | 53.5 dBc | at least 66 dBc |
-| noise (stretch) | noise.total_uv | 91.1 uV | 78.6 uV | 108.5 uV | at most 200 uV |
-| model_agreement | agree.max_diff_lsb | 0.013 LSB | 0.007 LSB | 0.027 LSB | at most 0.25 LSB |
-| dm_stability | stability.dm_pm_deg | 76.7 deg | 77.9 deg | 73.9 deg | at least 60 deg |
-| cm_stability | stability.cm_pm_deg | 73.3 deg | 71.0 deg | 73.7 deg | at least 45 deg |
+| noise (stretch) | noise.total_uv | 92.0 uV | 79.7 uV | 109.4 uV | at most 200 uV |
+| model_agreement | agree.max_diff_lsb | 0.009 LSB | 0.005 LSB | 0.024 LSB | at most 0.25 LSB |
+| dm_stability | stability.dm_pm_deg | 80.9 deg | 83.7 deg | 77.8 deg | at least 60 deg |
+| cm_stability | stability.cm_pm_deg | 73.5 deg | 71.5 deg | 73.8 deg | at least 45 deg |
 | startup, 1 us ramp | startup.time_us | 4.34 us | 4.44 us | 4.23 us | at most 20 us |
 | startup, 100 us ramp | startup.time_us | 0 us | 0.54 us | 0 us | at most 20 us |
 | function_tt, function | function.max_error_pct | 0.021 % | 0.019 % | 0.029 % | at most 2 % |
 | logic_bench, logic_reset (RTL) | logic.failures, logic.unknown_outputs | 0, 0 | | | 0 |
-| setup_slack, hold_slack (routed logic) | flow.setup_slack_ns, flow.hold_slack_ns | 7.96 ns, 0.134 ns | | | at least 0 |
+| setup_slack, hold_slack (routed logic) | flow.setup_slack_ns, flow.hold_slack_ns | 7.52 ns, 0.130 ns | | | at least 0 |
 | route_violations (routed logic) | flow.route_violations | 0 | | | 0 |
 | output_cm (project row) | function.cm_v | 1.650 to 1.651 V | 1.651 to 1.652 V | 1.650 V | 1.65 V +/- 50 mV |
-| output_cm_mismatch (project row) | psrr.cm_v | 1.642 to 1.656 V | 1.642 to 1.655 V | 1.641 to 1.656 V | 1.65 V +/- 50 mV |
-| refresh_jump (project row) | settle.refresh_jump_lsb | 0.011 LSB | 0.002 LSB | 0.009 LSB | at most 0.1 LSB |
-| brownout_recovery (project row) | brownout.time_us | 4.24 us | 4.44 us | 4.08 us | at most 20 us |
+| output_cm_mismatch (project row) | psrr.cm_v | 1.642 to 1.656 V | 1.642 to 1.656 V | 1.642 to 1.656 V | 1.65 V +/- 50 mV |
+| refresh_jump (project row) | settle.refresh_jump_lsb | 0.008 LSB | 0.001 LSB | 0.007 LSB | at most 0.1 LSB |
+| brownout_recovery (project row) | brownout.time_us | 4.24 us | 4.45 us | 4.08 us | at most 20 us |
 | brownout_ready (project row) | brownout.ready_rises | 1 | 1 | 1 | exactly 1 |
-| logic_drive, logic_fb_reset, logic_refresh (project rows) | cosim mismatches | 0 | | | 0 |
-| drive_skew (project row, routed logic at the slow Liberty corner) | flow.drive_skew_ps | 15.95 ps | | | at most 30 ps |
+| logic_drive, logic_fb_reset, logic_refresh, logic_pin_hold (project rows) | cosim mismatches | 0 | | | 0 |
+| drive_skew (project row, routed logic at the slow Liberty corner) | flow.drive_skew_ps | 13.35 ps | | | at most 30 ps |
+| out_switch_ron (project row, gates alone) | out_switch.ron_ohm | 590 Ohm | 696 Ohm | 473 Ohm | at most 1 kOhm |
+| out_switch_droop, out_switch_settle, out_switch_power (project rows, gates alone) | out_switch.droop_lsb, settle_extra_ns, power_uw | 0 LSB, 1.15 ns, 0.0002 uW | 0 LSB, 1.41 ns, 0.00001 uW | 0.007 LSB, 0.96 ns, 0.047 uW | 0.05 LSB, 10 ns, 10 uW |
+| dm_stability_open, cm_stability_open (project rows, gates open) | stability.dm_open_pm_deg, cm_open_pm_deg | 77.1, 81.4 deg | 79.4, 81.8 deg | 74.4, 80.7 deg | at least 60, 45 deg |
+| hold_pin_step (project row, hold high, codes 0, 512, 1023) | hold.pin_step_lsb | 0.101 LSB | 0.128 LSB | 0.202 LSB | at most 1 LSB |
+| hold_cm_step (project row, hold high) | hold.cm_step_mv | 1.00 mV | 0.69 mV | 1.42 mV | at most 5 mV |
+| gate kick area (hold high, no row) | hold.kick_pvs | 6.0 pV s | 9.4 pV s | 5.7 pV s | printed |
+| sfdr_hold (project row, model, hold high) | model.sfdr_hold_dbc | 69.0 dBc | 69.5 dBc | 68.5 dBc | at least 66 dBc |
+| ramp_step (project row, slew 3, hold low and high) | ramp.max_step_lsb | 4 LSB | 4 LSB | 4 LSB | at most 4 LSB |
+| ramp_time (project row, slew 3, hold low / high) | ramp.time_us | 51.4 / 51.6 us | 51.4 / 51.6 us | 51.4 / 51.6 us | at most 51.6 us |
 | carry_weights (dac_core.toml) | weights.carry_error_lsb | 0.009 LSB | 0.025 LSB | 0.040 LSB | at most 0.1 LSB |
 | moment (project row, dac_core.toml) | weights.moment_pvs | 2.88 pV s | 3.19 pV s | 2.55 pV s | at most 10 pV s |
 
-The settle bench also prints the blank of a refresh, `settle.blank_ns`, with no row: 251.2 ns at tt in that run, with an error area of -203 nV s. The planted faults of `signoff/olodac.toml` are the bias cell's start-up device, the far node's Cx and Cc swapped in the array generator and the logic's refresh counter one slot short. The glitch row is met on the drawn core after four recorded attempts (`doc/design_notes.rst`, glitch on the drawn core); with 8 mismatch samples (`make mismatch`, a separate run made with the earlier 7.5 us start-up hold) it reached 4.55 pV s at tt, 6.43 at ss_cold and 4.14 at ff_hot. The SFDR stretch row is set by the refresh slot, which puts the output near 0 V for one slot in 512 (same document).
+The settle bench also prints the blank of a refresh, `settle.blank_ns`, with no row: 252.4 ns at tt in that run. The planted faults of `signoff/olodac.toml` are the bias cell's start-up device, the far node's Cx and Cc swapped in the array generator, the logic's refresh counter one slot short and the output gates closing at the end of the slot after a held refresh instead of 100 ns into it. The closed output gates cost 2.3 to 2.7 ns of full-scale settling and 1.2 to 4.0 ns of the return from a refresh against the run before them, inside the 10 ns that the plan allows (`doc/design_notes.rst`, settling through the closed gates). The glitch row is met on the drawn core after four recorded attempts (`doc/design_notes.rst`, glitch on the drawn core); with 8 mismatch samples (`make mismatch`, a separate run made with the earlier 7.5 us start-up hold) it reached 4.55 pV s at tt, 6.43 at ss_cold and 4.14 at ff_hot. The SFDR stretch row is set by the refresh slot, which puts the output near 0 V for one slot in 512 (same document).
 
 The output common mode under mismatch is held by the CMFB's servo (design note "Common mode under mismatch"): the 24 ripple runs' 72 held circuits sat between 1.641 and 1.656 V, and at seed 23 (`make seed`, a separate run) 108 circuits sat between 1.642 and 1.657 V with 3.0 to 3.4 mV rms at each corner, every run alive.
 
-The whole CI run took 2114 s (35 min) of wall time and 246 minutes of CPU time on 8 cores, from the clone to the last line of its log (`benches/README.rst` gives each bench's time). Run it on an otherwise idle machine: the settle bench at ss_cold takes about 10 minutes of the 30 that signoff allows a run, and an earlier run that shared the cores with the sweeps of `make mismatch` and `make seed` ran past that limit and gave no settle figure at ss_cold.
+The whole CI run took 3985 s (66 min) of wall time and 423 minutes of CPU time on 8 cores, from the clone to the last line of its log (`benches/README.rst` gives each bench's time). The ramp bench alone took 115 minutes of CPU time, and its runs at ss_cold 23 minutes each, so it sets the end of the run. Run it on an otherwise idle machine: an earlier run of the ramp deck at ss_cold that shared the cores with seven other runs went past the 30 minutes that signoff allows by default, and the ramp bench now has 60.
 
 The logic holds the reset for 4 us once rst_n and ready are both high, and the benches that run it release rst_n at 1 us, after ready has risen at every corner and crossing, so no condition of `make crossings` (six crossings, slow-hot and fast-cold among them) leaves a bench without its figure (`doc/crossings.rst`).
 
