@@ -645,12 +645,13 @@ edges (switch_close on the rising one, switch_open on the falling one), so its
 output delay of 15 ns is set against both. rst_n and ready are asynchronous.
 Their delay to the registers is bounded at 10 ns and their hold and removal
 checks are dropped, because the logic acts on the release of rst_n and on
-ready only after two synchroniser flops. The mode pins hold and slew are false
-paths, because they are static and the logic takes them only after its
-synchronisers. check_setup then reports the synchronisers' first flops as
-unconstrained endpoints, so the timing script lists the endpoints that the
-mode pins reach and the reader accepts that warning for those pins alone.
-pin_hold drives a level shifter and gets the 10 ns budget of refresh. Both
+ready only after two synchroniser flops. The static mode pins hold and slew
+are constrained the same way, because the logic takes them only after its
+own synchronisers. Set as false paths, they left the synchronisers' first
+flops unconstrained, which check_setup reports, and the reader would have
+needed an exemption for those pins. pin_hold is launched from both edges
+(hold_window on the rising one, hold_early on the falling one) and gets the
+budget of fb_reset against both. Both
 corners are timed with the flow's single nominal RC extraction, because the
 platform has one set of extraction rules.
 

@@ -46,17 +46,11 @@ set_output_delay {*}$outside -clock_fall -add_delay -max 15.0 $reset_port
 set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 $reset_port
 
 # Asynchronous inputs
-# rst_n and ready change at any time. rst_n clears the registers directly, and the logic acts
-# on its release and on ready only after two synchroniser flops each, so their hold and removal
-# checks are dropped. Their delay to the registers stays bounded at 10 ns.
-set async_ports [get_ports {rst_n ready}]
+# rst_n and ready change at any time, and the static mode pins hold and slew whenever the user
+# sets them. rst_n clears the registers directly, and the logic acts on its release, on ready and
+# on the mode pins only after two synchroniser flops each, so their hold and removal checks are
+# dropped. Their delay to the registers stays bounded at 10 ns.
+set async_ports [get_ports {rst_n ready hold slew[*]}]
 set_input_delay {*}$outside 0.0 $async_ports
 set_max_delay -ignore_clock_latency 10.0 -from $async_ports
 set_false_path -hold -from $async_ports
-
-# Mode pins
-# hold and slew are static and reach the logic only through its synchroniser flops, so no path
-# from them is timed.
-set mode_ports [get_ports {hold slew[*]}]
-set_input_delay {*}$outside 0.0 $mode_ports
-set_false_path -from $mode_ports

@@ -32,15 +32,6 @@ puts "check_setup begin"
 check_setup -verbose
 puts "check_setup end"
 
-# List the synchroniser inputs of the mode pins
-# The false paths from hold and slew leave these endpoints untimed, and check_setup reports them
-# as unconstrained. The reader accepts that warning for these pins alone.
-puts "mode endpoints begin"
-foreach pin [get_fanout -from [get_ports {hold slew[*]}] -endpoints_only -flat] {
-    puts "mode endpoint [get_full_name $pin]"
-}
-puts "mode endpoints end"
-
 # Report the worst paths and slacks
 report_checks -path_delay max -fields {slew cap} -digits 3
 report_checks -path_delay min -fields {slew cap} -digits 3

@@ -249,6 +249,9 @@ def glitch(record: Record) -> dict[str, float]:
 MEASURED_REFRESH = REFRESH_SLOTS
 GATE_SETTLE = 20e-9
 
+# pin_hold crosses its whole swing within this time of passing half of it
+GATE_EDGE = 5e-9
+
 # Ramp deck: slot that samples 1023, last slot read, and the largest departure
 # of a settled slot from a whole code for its code to be counted
 RAMP_SAMPLE_SLOT = 259
@@ -273,13 +276,13 @@ def gate_window(record: Record, slot: int) -> tuple[float, float] | None:
     if v[0] >= level:
         raise WaveformError(f"pin_hold is already high a slot before the refresh at slot {slot}")
     opened = first_rise(t, v, level)
-    # The window starts on the crossing itself, so the fall is looked for after its first point
-    t, v = window(record.time, record.pin_hold, opened, record.time[-1])
-    below = np.nonzero(v[1:] < level)[0] + 1
-    if below.size == 0:
-        raise WaveformError(f"pin_hold does not fall after the refresh at slot {slot}")
-    k = below[0]
-    closed = float(t[k - 1] + (level - v[k - 1]) / (v[k] - v[k - 1]) * (t[k] - t[k - 1]))
+
+    # Look for the fall from the end of the rise's own edge, as a rise of the inverted line
+    t, v = window(record.time, record.pin_hold, opened + GATE_EDGE, record.time[-1])
+    try:
+        closed = first_rise(t, -v, -level)
+    except WaveformError as error:
+        raise WaveformError(f"pin_hold does not fall after the refresh at slot {slot}: {error}") from error
     return opened, closed
 
 

@@ -79,49 +79,13 @@ def check_annotation(report: str) -> None:
         raise FlowError(f"no parasitics on the driven nets of {' '.join(loaded)}")
 
 
-def mode_endpoints(report: str) -> set[str]:
-    """Return the synchroniser inputs of the mode pins, or none if the report lists none."""
-    match = re.search(r"^mode endpoints begin\s*$(.*?)^mode endpoints end\s*$", report, re.M | re.S)
-    if not match:
-        return set()
-    pins = set()
-    for line in match.group(1).splitlines():
-        if not line.strip():
-            continue
-        found = re.fullmatch(r"mode endpoint (\S+)", line.strip())
-        if not found:
-            raise FlowError(f"garbled mode endpoint line {line.strip()!r}")
-        pins.add(found.group(1))
-    return pins
-
-
 def check_constraints(report: str) -> None:
-    """Fail unless check_setup ran and found nothing but the untimed inputs of the mode pins."""
+    """Fail unless check_setup ran and found nothing."""
     match = re.search(r"^check_setup begin\s*$(.*?)^check_setup end\s*$", report, re.M | re.S)
     if not match:
         raise FlowError("no check_setup report")
-
-    # Split the report into its warnings, each with the pins listed under it
-    warnings: list[list[str]] = []
-    for line in match.group(1).splitlines():
-        if not line.strip():
-            continue
-        if line.startswith(" ") and warnings:
-            warnings[-1].append(line.strip())
-        else:
-            warnings.append([line.strip()])
-
-    # Drop the unconstrained endpoints that the false paths from hold and slew leave untimed
-    exempt = mode_endpoints(report)
-    left = []
-    for warning in warnings:
-        found = re.fullmatch(r"Warning: There (?:is|are) (\d+) unconstrained endpoints?\.", warning[0])
-        pins = warning[1:]
-        if found and int(found.group(1)) == len(pins) and pins and set(pins) <= exempt:
-            continue
-        left.append(warning)
-    if left:
-        raise FlowError("check_setup: " + " ".join(" ".join(warning) for warning in left))
+    if match.group(1).strip():
+        raise FlowError("check_setup: " + " ".join(match.group(1).split()))
 
 
 def drive_arrivals(report: str) -> dict[str, dict[str, float]]:

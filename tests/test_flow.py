@@ -97,45 +97,6 @@ def test_warning_of_check_setup_fails():
         check_constraints(report)
 
 
-MODE_WARNING = ("check_setup begin\nWarning: There are 2 unconstrained endpoints.\n"
-                "  hold_sync[0]$_DFF_PN0_/D\n  slew_meta[1]$_DFF_PN0_/D\ncheck_setup end\n")
-
-
-def mode_report(endpoints):
-    listed = "".join(f"mode endpoint {pin}\n" for pin in endpoints)
-    return case("flow_timing_slow.rpt").replace("check_setup begin\ncheck_setup end\n", MODE_WARNING) \
-        + f"mode endpoints begin\n{listed}mode endpoints end\n"
-
-
-def test_untimed_mode_endpoints_pass():
-    report = mode_report(["hold_sync[0]$_DFF_PN0_/D", "slew_meta[0]$_DFF_PN0_/D", "slew_meta[1]$_DFF_PN0_/D"])
-    check_constraints(report)
-
-
-def test_unconstrained_endpoint_outside_the_mode_pins_fails():
-    with pytest.raises(FlowError, match=r"slew_meta\[1\]"):
-        check_constraints(mode_report(["hold_sync[0]$_DFF_PN0_/D"]))
-
-
-def test_unconstrained_endpoints_without_a_mode_list_fail():
-    report = case("flow_timing_slow.rpt").replace("check_setup begin\ncheck_setup end\n", MODE_WARNING)
-    with pytest.raises(FlowError, match="unconstrained"):
-        check_constraints(report)
-
-
-def test_other_warning_beside_mode_endpoints_fails():
-    report = mode_report(["hold_sync[0]$_DFF_PN0_/D", "slew_meta[1]$_DFF_PN0_/D"]).replace(
-        "check_setup end", "Warning: There is 1 input port missing set_input_delay.\n  hold\ncheck_setup end")
-    with pytest.raises(FlowError, match="missing set_input_delay"):
-        check_constraints(report)
-
-
-def test_garbled_mode_endpoint_fails():
-    report = mode_report(["hold_sync[0]$_DFF_PN0_/D"]).replace("mode endpoint hold", "mode endpont hold")
-    with pytest.raises(FlowError, match="garbled mode endpoint"):
-        check_constraints(report)
-
-
 def test_report_without_check_setup_fails():
     report = case("flow_timing_slow.rpt").replace("check_setup end", "")
     with pytest.raises(FlowError, match="check_setup"):
