@@ -818,7 +818,8 @@ constraints give pin_hold the budget of fb_reset, against both clock edges.
 Kicks of the output gates
 -------------------------
 Each edge of the output gates kicks the held pins by 3.5 to 4.0 LSB for
-about a nanosecond at codes 0 and 1023 (tt), about 6 pV s, and the pins come
+about a nanosecond at codes 0 and 1023 (tt, in the hold bench of the CI run
+that the README's results come from), about 6 pV s, and the pins come
 back within 0.1 LSB well inside 20 ns. The hold bench therefore counts the
 settled step: the worst departure from the value before the hold, outside
 the 20 ns after each gate edge. The peak and the area of each kick are
