@@ -371,7 +371,7 @@ samples. The source column says where each figure comes from.
      - 0.11 pV s
      - 0.47 pV s
      - at most 20 pV s
-     - transistors
+     - transistors, each drive line a 1 ns edge through 1 kOhm
    * - SFDR, 100 kHz at 5 MS/s (sfdr, stretch)
      - 53.6 dBc
      - 53.6 dBc
@@ -551,7 +551,10 @@ final value (511 to 512 and back), less the area of a one-LSB step (512 to
 subtraction removes the settling that any 1-LSB step has and keeps the part
 that belongs to the mid-scale carry. The raw areas are printed beside the
 net figure: +/-21.7 pV s at tt, +/-27.6 at ss_cold and +/-17.5 at ff_hot in
-the run above, against a net 0.27, 0.11 and 0.47 pV s. With 8 mismatch
+the run above, against a net 0.27, 0.11 and 0.47 pV s. The thermometer
+lines' pre-drivers load their lines about three times as much as the binary
+lines', so drivers of the logic flops' strength switch them later and give a
+larger area than these figures. With 8 mismatch
 samples (``make mismatch``, a separate run made before the output gates) the
 net area reached 4.55 pV s at tt, 6.43 at ss_cold and 4.14 at ff_hot.
 

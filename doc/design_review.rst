@@ -322,6 +322,13 @@ A row marked open names the work that will cover it.
        above its 1 kOhm comment.
      - ``signoff sim sweeps/margins.toml margins`` in ``doc/crossings.rst``
        (OTA gain and reset switch).
+   * - R29
+     - The glitch figures named no drive; flop-strength drivers switch the
+       thermometer lines, loaded about three times as much, later than the
+       binary lines.
+     - low
+     - The results tables and the Glitch section name the testbench's drive.
+     - No project run.
    * - M1
      - With ``hold`` high, one hold gate's charge gives a pin step of
        -2.2 mV and +4.3 mV at codes 0 and 1023 (3.3 LSB differential), and

@@ -31,7 +31,7 @@ The figures below come from one `.ci/run` on a clean clone on 24 December 2026, 
 | settle_refresh | settle.refresh_ns | 52.4 ns | 70.9 ns | 41.0 ns | at most 200 ns |
 | droop (125 C) | droop.droop_lsb | 0.015 LSB | 0.009 LSB | 0.016 LSB | at most 0.25 LSB |
 | ripple_rejection | psrr.rejection_db | 59.5 to 72.8 dB | 59.4 to 71.5 dB | 60.0 to 75.6 dB | at least 50 dB |
-| glitch | glitch.area_pvs | 0.27 pV s | 0.11 pV s | 0.47 pV s | at most 20 pV s |
+| glitch (transistors, each drive line a 1 ns edge through 1 kOhm) | glitch.area_pvs | 0.27 pV s | 0.11 pV s | 0.47 pV s | at most 20 pV s |
 | power | power.total_mw | 2.97 mW | | | at most 4 mW |
 | sfdr (stretch, model) | model.sfdr_dbc | 53.6 dBc | 53.6 dBc | 53.5 dBc | at least 66 dBc |
 | noise (stretch) | noise.total_uv | 92.0 uV | 79.7 uV | 109.4 uV | at most 200 uV |
